@@ -77,14 +77,4 @@ XRD     adeg   afoot  vss           rppd         w=0.5u  l=5.635u b=0         ; 
 * foot opens with vbn too.
 XMAF    afoot  vbn    vss    vss    sg13_lv_nmos w=40u   l=0.5u   ng=8        ; 80 uA limit at 2 uA/um, twice the largest adaptive current
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Cwn1p   n1p    vss    3f                                                      ; wire estimate
-Cwn1n   n1n    vss    3f                                                      ; wire estimate
-Cwn2p   n2p    vss    3f                                                      ; wire estimate
-Cwn2n   n2n    vss    3f                                                      ; wire estimate
-Cwoutp  outp   vss    5f                                                      ; wire estimate, n3 and its run to the port
-Cwoutn  outn   vss    5f                                                      ; wire estimate, n3 and its run to the port
-
 .ends limiting_cell
