@@ -6,6 +6,7 @@ anslim channel small-signal gain and bandwidth
 
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
+.param bw_floor_ghz = 3
 
 * ----------------------------------------------------------------------------
 * Supplies and enables
@@ -15,6 +16,7 @@ vrefsup   refsup  0   {vdd}
 iref      refsup  iref  20u
 ven       en      0   {vdd}
 vsquelch  squelch 0   0
+vfloor    floor   0   {bw_floor_ghz}
 
 * ----------------------------------------------------------------------------
 * Source, 50 ohm each side, differential 1 V AC on the EMF
@@ -32,12 +34,14 @@ cloadp    outp  0  150f
 cloadn    outn  0  150f
 
 .control
-save outp outn xdut.vctrl xdut.xout.tail
+save outp outn floor xdut.vctrl xdut.xout.tail
 + xdut.xcell1.tail1 xdut.xcell1.tail2 xdut.xcell1.tail3 xdut.xcell1.tailf
 + xdut.xcell2.tail1 xdut.xcell2.tail2 xdut.xcell2.tail3 xdut.xcell2.tailf
 
 * operating point
+let bw_floor_ghz = 0
 op
+let bw_floor_ghz = v(floor)
 let vctrl = v(xdut.vctrl)
 let cell1_tail1 = v(xdut.xcell1.tail1)
 let cell1_tail2 = v(xdut.xcell1.tail2)
@@ -71,7 +75,8 @@ meas ac gain_db find gain at=10meg
 let edge = gain_db - 3
 meas ac bw_hz when gain=$&edge fall=last
 let bw_ghz = bw_hz / 1e9
-print bw_ghz
+let bw_ok = bw_ghz ge bw_floor_ghz
+print bw_ghz bw_ok
 meas ac peak_db max gain
 let peaking_db = peak_db - gain_db
 print peaking_db

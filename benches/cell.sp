@@ -1,9 +1,10 @@
-limiting cell peaking and effective feedback, one cell between two cells
+limiting cell peaking and effective feedback, both cells in their places
 * ============================================================================
 * cell.sp                 limiting cell stability between its neighbours
 * ============================================================================
 .include ../circuits/bias.sp
 .include ../circuits/temp_control.sp
+.include ../circuits/limiting_cell_input.sp
 .include ../circuits/limiting_cell.sp
 .include ../circuits/output_stage.sp
 
@@ -31,9 +32,9 @@ rsourcep  emfp  inp  50
 rsourcen  emfn  inn  50
 
 * ----------------------------------------------------------------------------
-* Driving cell, cell under test, loading cell and output stage
+* Both cells under test as in the channel, then a loading cell
 * ----------------------------------------------------------------------------
-xdrive    inp   inn   d1p   d1n   vctrl vbn vdd 0     limiting_cell
+xfirst    inp   inn   d1p   d1n   vctrl vbn vdd 0     limiting_cell_input
 xdut      d1p   d1n   d2p   d2n   vctrl vbn vdd 0     limiting_cell
 xload     d2p   d2n   d3p   d3n   vctrl vbn vdd 0     limiting_cell
 xout      d3p   d3n   outp  outn  vbn squelch vdd 0   output_stage
@@ -57,7 +58,7 @@ XMprobe   vtp   vtp   vdd   vdd   sg13_lv_pmos w=8u l=0.13u ng=2   ; 1.25 uA/um,
 XMsink    vtp   vbn   0     0     sg13_lv_nmos w=5u l=0.5u  ng=1   ; 10 uA copy of vbn
 
 .control
-save d1p d1n d2p d2n vdd vctrl vtp xdut.tail1 xdut.tail2 xdut.tail3 xdut.tailf
+save inp inn d1p d1n d2p d2n vdd vctrl vtp xdut.tail1 xdut.tail2 xdut.tail3 xdut.tailf
 + xdut.tap1a xdut.tap1b xdut.tap2a xdut.tap2b xdut.tap3a xdut.tap3b
 
 * operating point
@@ -83,31 +84,42 @@ echo "vtailf = $&vtailf"
 echo "load_overdrive = $&overdrive"
 echo "vload_margin = $&vload_margin"
 
-* response of the cell under test
+* response of each cell under test, the input cell first
 ac dec 50 10meg 100g
-let response = (v(d2p) - v(d2n)) / (v(d1p) - v(d1n))
-let magnitude = db(response)
-let phase = 180 / pi * cph(response)
-meas ac gain_db find magnitude at=10meg
-meas ac peak_db max magnitude
-let edge = gain_db - 3
-meas ac bw_hz when magnitude=edge fall=1
-meas ac f180_hz when phase=-180 fall=1
-meas ac gain180_db find magnitude at=f180_hz
+foreach index 1 2
+  if $index = 1
+    let response = (v(d1p) - v(d1n)) / (v(inp) - v(inn))
+  else
+    let response = (v(d2p) - v(d2n)) / (v(d1p) - v(d1n))
+  end
+  let magnitude = db(response)
+  let phase = 180 / pi * cph(response)
+  meas ac gain_db find magnitude at=10meg
+  meas ac peak_db max magnitude
+  let edge = gain_db - 3
+  meas ac bw_hz when magnitude=edge fall=1
+  meas ac f180_hz when phase=-180 fall=1
+  meas ac gain180_db find magnitude at=f180_hz
 
 * With three equal poles the gain at -180 degrees is A0^3 / (8 - K), so the
 * ratio r of low-frequency gain to gain there gives K = (8 - r) / (1 + r).
 * The load taps and the feedback devices add phase, so this reads about 0.2
 * above the K that the stage gains give.
-let peaking_db = peak_db - gain_db
-if peaking_db < 0
-  let peaking_db = 0
+  let peaking_db = peak_db - gain_db
+  if peaking_db < 0
+    let peaking_db = 0
+  end
+  let bw_ghz = bw_hz / 1e9
+  let ratio = 10 ^ ((gain_db - gain180_db) / 20)
+  let k = (8 - ratio) / (1 + ratio)
+  echo "peaking_db = $&peaking_db"
+  echo "bw_ghz = $&bw_ghz"
+
+* The input cell's slower n1 pole breaks the equal-pole reading, so K is
+* taken from the second cell, whose feedback devices and loads are the same.
+  if $index = 2
+    echo "k = $&k"
+  end
 end
-let bw_ghz = bw_hz / 1e9
-let ratio = 10 ^ ((gain_db - gain180_db) / 20)
-let k = (8 - ratio) / (1 + ratio)
-echo "peaking_db = $&peaking_db"
-echo "bw_ghz = $&bw_ghz"
-echo "k = $&k"
 .endc
 .end

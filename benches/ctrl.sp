@@ -5,6 +5,7 @@ ctrl bench: control voltage against the op-amp output range
 
 .include ../circuits/bias.sp
 .include ../circuits/temp_control.sp
+.include ../circuits/limiting_cell_input.sp
 .include ../circuits/limiting_cell.sp
 
 * ----------------------------------------------------------------------------
@@ -21,7 +22,7 @@ vcmi    cmi    0      {vdd-0.2}
 * ----------------------------------------------------------------------------
 xbias   iref   vbn    vbp    en     vdd    0      bias
 xtemp   vctrl  vbn    vbp    en     en     vdd    0       temp_control
-xcell1  cmi    cmi    o1p    o1n    vctrl  vbn    vdd     0    limiting_cell
+xcell1  cmi    cmi    o1p    o1n    vctrl  vbn    vdd     0    limiting_cell_input
 xcell2  cmi    cmi    o2p    o2n    vctrl  vbn    vdd     0    limiting_cell
 Cw_vctrl vctrl 0      30f                                  ; wire estimate
 
@@ -33,7 +34,7 @@ Cw_vctrl vctrl 0      30f                                  ; wire estimate
 vcm     cm     0      0.3
 vdiff   inp2   cm     0
 xcopy   inp2   cm     out2   vbp    en     vdd    0       opamp
-xcell3  cmi    cmi    o3p    o3n    out2   vbn    vdd     0    limiting_cell
+xcell3  cmi    cmi    o3p    o3n    out2   vbn    vdd     0    limiting_cell_input
 xcell4  cmi    cmi    o4p    o4n    out2   vbn    vdd     0    limiting_cell
 Cw_out2 out2   0      30f                                  ; wire estimate
 

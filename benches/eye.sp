@@ -6,6 +6,7 @@ anslim eye at 5 Gb/s with PRBS7 at 50 mVpp
 
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
+.param eye_floor_pct = 70
 
 * ----------------------------------------------------------------------------
 * Supplies and enables

@@ -5,6 +5,7 @@ loop bench: summing loop stability by Tian's method
 
 .include ../circuits/bias.sp
 .include ../circuits/temp_control.sp
+.include ../circuits/limiting_cell_input.sp
 .include ../circuits/limiting_cell.sp
 
 * ----------------------------------------------------------------------------
@@ -31,7 +32,7 @@ iinj    0      vctrl  dc 0   ac 0
 * ----------------------------------------------------------------------------
 * Gate load of both cells
 * ----------------------------------------------------------------------------
-xcell1  cmi    cmi    o1p    o1n    vctrl  vbn    vdd     0    limiting_cell
+xcell1  cmi    cmi    o1p    o1n    vctrl  vbn    vdd     0    limiting_cell_input
 xcell2  cmi    cmi    o2p    o2n    vctrl  vbn    vdd     0    limiting_cell
 Cw_vctrl vctrl 0      30f                                  ; wire estimate
 

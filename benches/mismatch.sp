@@ -2,7 +2,6 @@ anslim gain with one mismatch sample, offset untrimmed
 * ============================================================================
 * mismatch.sp             channel gain and offset of one sample
 * ============================================================================
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
 .include ../circuits/anslim.sp
 
 .param vdd = 1.2

@@ -6,6 +6,7 @@ anslim gain against temperature at the corner's process and supply
 
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
+.param drift_limit_db = 1.5
 
 * ----------------------------------------------------------------------------
 * Supplies and enables
@@ -16,6 +17,7 @@ iref      refsup  iref  20u
 iref2     refsup  iref2 20u
 ven       en      0   {vdd}
 vsquelch  squelch 0   0
+vlimit    limit   0   {drift_limit_db}
 
 * ----------------------------------------------------------------------------
 * Channel, 50 ohm source, differential 1 V AC on the EMF
@@ -52,7 +54,7 @@ XMprobe   vtp   vtp   vdd   vdd   sg13_lv_pmos w=8u l=0.13u ng=2   ; 1.25 uA/um,
 XMsink    vtp   vbn2  0     0     sg13_lv_nmos w=5u l=0.5u  ng=1   ; 10 uA copy of vbn
 
 .control
-save outp outn stageoutp stageoutn xdut.mid2p xdut.mid2n vtp vdd xdut.vctrl
+save limit outp outn stageoutp stageoutn xdut.mid2p xdut.mid2n vtp vdd xdut.vctrl
 + xdut.xcell1.tap1a xdut.xcell1.tap1b xdut.xcell1.tap2a xdut.xcell1.tap2b xdut.xcell1.tap3a xdut.xcell1.tap3b
 + xdut.xcell2.tap1a xdut.xcell2.tap1b xdut.xcell2.tap2a xdut.xcell2.tap2b xdut.xcell2.tap3a xdut.xcell2.tap3b
 let gains = vector(6)
@@ -96,9 +98,10 @@ let vload_margin_125c = margins[1]
 print vload_margin_0c vload_margin_125c
 
 let gain_change_db = vecmax(gains) - vecmin(gains)
+let drift_ok = gain_change_db le v(limit)
 let stage_change_db = vecmax(stage_gains) - vecmin(stage_gains)
 let gain_0c_db = gains[0]
 let gain_125c_db = gains[5]
-print gain_change_db stage_change_db gain_0c_db gain_125c_db
+print gain_change_db stage_change_db gain_0c_db gain_125c_db drift_ok
 .endc
 .end

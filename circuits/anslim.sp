@@ -4,6 +4,7 @@
 
 .include bias.sp
 .include temp_control.sp
+.include limiting_cell_input.sp
 .include limiting_cell.sp
 .include output_stage.sp
 
@@ -18,7 +19,7 @@ xtemp   vctrl vbn vbp en_sensor en_opamp vdd vss           temp_control
 * ----------------------------------------------------------------------------
 * Data path
 * ----------------------------------------------------------------------------
-xcell1  inp inn mid1p mid1n vctrl vbn vdd vss              limiting_cell
+xcell1  inp inn mid1p mid1n vctrl vbn vdd vss              limiting_cell_input
 xcell2  mid1p mid1n mid2p mid2n vctrl vbn vdd vss          limiting_cell
 xout    mid2p mid2n outp outn vbn squelch vdd vss          output_stage
 

@@ -10,9 +10,10 @@ sampling phase is the lowest sample of a one less the highest sample of a zero;
 the best phase is reported. The settled swing is the distance between the mean
 levels of bits that end a run of four or more equal bits.
 
-    python3 -m scripts.eye_post [FILE] [--rate 5e9] [--skip 10e-9]
+    python3 -m scripts.eye_post [FILE] [--rate 5e9] [--skip 10e-9] [--floor 70]
 
-FILE defaults to $SIGNOFF_DIR/eye.dat.
+FILE defaults to $SIGNOFF_DIR/eye.dat. eye_ok is 1 when the opening reaches
+the floor, which a mismatch row passes as $SIGNOFF_EYE_FLOOR_PCT.
 """
 
 import argparse
@@ -119,6 +120,8 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", default=None)
     parser.add_argument("--rate", type=float, default=5e9)
     parser.add_argument("--skip", type=float, default=10e-9)
+    parser.add_argument("--floor", type=float, default=float(os.environ.get("SIGNOFF_EYE_FLOOR_PCT", 70)),
+                        help="opening in percent that eye_ok asks for")
     args = parser.parse_args(argv)
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", "."), "eye.dat")
     try:
@@ -131,6 +134,7 @@ def main(argv=None):
     print(f"opening_mv = {opening * 1e3:.3f}")
     print(f"swing_mv = {swing * 1e3:.3f}")
     print(f"polarity = {polarity}")
+    print(f"eye_ok = {int(percent >= args.floor)}")
     return 0
 
 

@@ -74,6 +74,22 @@ def test_command_prints_figures(tmp_path, capsys):
     assert "opening_pct = 60." in out or "opening_pct = 59.9" in out
 
 
+def test_eye_ok_follows_the_floor_on_either_side(tmp_path, capsys):
+    # The record opens to 60 %, so a floor of 55 passes and 65 fails.
+    path = write(tmp_path, *record(0.3, 0.075))
+    assert eye_post.main([str(path), "--floor", "55"]) == 0
+    assert "eye_ok = 1" in capsys.readouterr().out
+    assert eye_post.main([str(path), "--floor", "65"]) == 0
+    assert "eye_ok = 0" in capsys.readouterr().out
+
+
+def test_eye_ok_takes_the_floor_from_the_row(tmp_path, capsys, monkeypatch):
+    path = write(tmp_path, *record(0.3, 0.075))
+    monkeypatch.setenv("SIGNOFF_EYE_FLOOR_PCT", "65")
+    assert eye_post.main([str(path)]) == 0
+    assert "eye_ok = 0" in capsys.readouterr().out
+
+
 def test_missing_record_fails(tmp_path, capsys):
     assert eye_post.main([str(tmp_path / "absent.dat")]) == 1
     assert "opening_pct" not in capsys.readouterr().out
