@@ -35,6 +35,8 @@ build/tables/.done: scripts/gmid.py | deps
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
 include rtl/rtl.mk
+include layout/layout.mk
+include scripts/offset.mk
 
 # ----------------------------------------------------------------------------
 # Benches at one corner (make ac CORNER=ss_hot)
@@ -60,3 +62,5 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+include signoff/crossed/crossed.mk

@@ -30,8 +30,12 @@ xsequencer  clk rst_n enable en_bias en_sensor en_opamp squelch vdig 0  wakeup_c
 * ----------------------------------------------------------------------------
 * Data, 1010 at 5 Gb/s, 50 mVpp differential through 50 ohm each side
 * ----------------------------------------------------------------------------
-vsourcep  emfp  0  pulse({vcm - 0.0125} {vcm + 0.0125} 0 40p 40p 160p 400p)
-vsourcen  emfn  0  pulse({vcm + 0.0125} {vcm - 0.0125} 0 40p 40p 160p 400p)
+* The data comes as a burst of 300 periods that starts 20 ns before the
+* active window and ends with it, because its edges set the time step
+* wherever it runs. The inputs hold a static zero outside the burst, which
+* leaves the sleep current, a DC figure, unchanged.
+vsourcep  emfp  0  pulse({vcm - 0.0125} {vcm + 0.0125} 230n 40p 40p 160p 400p 300)
+vsourcen  emfn  0  pulse({vcm + 0.0125} {vcm - 0.0125} 230n 40p 40p 160p 400p 300)
 rsourcep  emfp  inp  50
 rsourcen  emfn  inn  50
 
@@ -44,13 +48,18 @@ cloadn    outn  0  150f
 
 .control
 save vdd vsupply#branch iref
+
+* ngspice cuts trtol from 7 to 1 in any circuit with XSPICE devices, which
+* nearly halves the step on the data edges, so xtrtol restores the default.
+set xtrtol=7
+
 * The step limit is kept off the 10 ps grid of the source corners, because
 * fixed steps that line up with a corner can end a few zeptoseconds short of
 * it and collapse the timestep.
-tran 10p 700n 0 19.937p
+tran 10p 700n 0 99.937p
 
-* Both windows hold 250 whole data periods. The sleep window opens 200 ns
-* after enable falls.
+* The active window holds the last 250 periods of the burst. The sleep
+* window opens 200 ns after enable falls.
 let supply_w = -v(vdd) * i(vsupply)
 meas tran active_w   avg supply_w      from=250n to=350n
 meas tran sleep_a    avg i(vsupply)    from=600n to=700n

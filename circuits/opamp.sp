@@ -13,7 +13,7 @@ XMst    st    enb   vdd   vdd  sg13_lv_pmos w=20u   l=0.13u ng=4   ; tail switch
 XMsc    sc    enb   vdd   vdd  sg13_lv_pmos w=8u    l=0.13u ng=2   ; bias switch, 7 mV drop
 XMpm    dm    en    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the mirror off
 XMpo    o1    en    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the output device off
-XMpd    out   enb   vss   vss  sg13_lv_nmos w=2u    l=0.13u ng=1   ; pulls vctrl to vss
+XMpd    out   enb   vss   vss  sg13_lv_nmos w=8u    l=0.13u ng=2   ; pulls vctrl to vss, 80 ohm against the follower gates at en_bias
 
 * ----------------------------------------------------------------------------
 * NMOS bias

@@ -13,7 +13,7 @@ layout:
 
 # signoff extract also matches each cell against its schematic.
 extract: layout
-	signoff extract signoff/limiting_cell.toml
+	signoff extract layout/magic.toml
 	for cell in $(LAYOUT_CELLS); do \
 	    $(PYTHON) -m scripts.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done

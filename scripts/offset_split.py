@@ -354,7 +354,7 @@ def read_samples(folder, samples, name=FIGURE):
 def simulate(folder, samples, cores):
     """Runs the mismatch bench in one project copy and returns the sample folder."""
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER,
-               "--samples", str(samples), "-j", str(cores), "--out", "sim"]
+               "--samples", str(samples), "-j", str(cores), "--out", "sim", "--schematic"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (Path(folder) / "sim.log").write_text(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}")
     # The tool exits with 1 whenever its row misses the limit, so only the logs decide.
