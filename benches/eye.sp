@@ -16,6 +16,7 @@ vrefsup   refsup  0   {vdd}
 iref      refsup  iref  20u
 ven       en      0   {vdd}
 vsquelch  squelch 0   0
+vfloor    floor   0   {eye_floor_pct}
 
 * ----------------------------------------------------------------------------
 * PRBS7 source, x^7 + x^6 + 1, 200 ps bits

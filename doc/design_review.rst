@@ -140,10 +140,10 @@ configuration.
        0.3 pF, which breaks the bandwidth budget, since both cells are one
        subcircuit.
      - major
-     - The pairs are sized for bandwidth (4.2 um^2 a device) and the output
-       pair runs at gm/ID 8.6 for a wider linear range. The mismatch row holds,
-       but the offset at the output-stage input is still three times its
-       budget, so this case stays open.
+     - The later pairs are sized for bandwidth (4.2 um^2 a device). The
+       first cell has its own subcircuit, limiting_cell_input, whose pair
+       (12.5 um^2 a device) only the 50 ohm source drives. The offset at the
+       output-stage input still misses its budget, so this case stays open.
      - mismatch at ss_cold, and the project's row stage_offset, listed in
        signoff/pending
    * - 13
@@ -156,3 +156,143 @@ configuration.
        holds 0.14 V at ss_hot.
      - cell and ac print every tail's drain voltage, and the project's row
        tail_headroom bounds the lowest
+
+4. Faults of the first cut
+==========================
+
+The landed first cut was read against the specification and run over 30
+fixed-seed mismatch samples on the schematic. Three faults were shown, and
+each now has a row of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The offset budget of case 7 was not kept. The pairs were 4.2 um^2 at
+       l=0.13u, where the kit's 2 nm length shift alone is 1.5 % of current,
+       and the loads were short rppd pieces. The offset at the output-stage
+       input was 325 mV three sigma at ss_cold, and the worst sample kept
+       22.8 dB against the 22 dB floor.
+     - blocker
+     - Loads 4 um wide, and a first cell whose pair is 48u by 0.26u. The
+       contributors are given in section 5. The three sigma figure is about
+       half of what it was, still over 110 mV.
+     - mismatch_gain and stage_offset at ss_cold, stage_offset listed in
+       signoff/pending
+   * - 15
+     - The same offset steered cell 2's feedback pair (gm/ID 14, flat near
+       0.2 V), so K fell in the worst samples and the channel's bandwidth
+       spread from 3.00 to 3.89 GHz at ss_hot over 30 samples.
+     - blocker
+     - Feedback pair at gm/ID 10 with 1.6 times the current, which stays
+       linear past 0.25 V, and the n1 load scaled to carry it.
+     - bandwidth_mismatch, ac over 30 samples at ss_hot, at least 29 of 30
+       at 3 GHz, with each sample's peaking printed
+   * - 16
+     - Drift under mismatch reached 4.5 dB at tt and 4.6 dB at ff_cold, with
+       3 of 30 samples over 1.5 dB, from offset compression at 0 C. The load
+       PMOS also sat at the edge of triode at 125 C while vctrl had 23 mV
+       of sigma.
+     - blocker
+     - Less offset (cases 14 and 15), and a reference mirror four times the
+       area, which cuts the vctrl sigma to 19 mV. The triode margin at
+       125 C is still short of three sigma of vctrl and is listed.
+     - drift_mismatch, tempsweep over 30 samples at tt and ff_cold, at least
+       29 of 30 at 1.5 dB, and budget_load_margin in signoff/pending
+
+5. Offset contributors
+======================
+
+The offset at the output-stage input was split by device group with
+``make offset-split``, which reruns the mismatch bench at ss_cold on the
+schematic over the same 30 fixed-seed samples, with the kit's mismatch left
+on for one group at a time (mm_ok=0 on every other instance). The gain from
+the input to the output-stage input used for the input-referred column is
+25.0 dB. The table below is from that run on the circuits of this revision.
+
+.. list-table:: Offset at the output-stage input by device group, ss_cold, 30 samples
+   :header-rows: 1
+
+   * - Group
+     - Sigma at mid2 (mV)
+     - Share of the variance (%)
+     - Input-referred sigma (mV)
+   * - cell 1 first pair
+     - 25.8
+     - 17.2
+     - 1.45
+   * - cell 1 later pairs
+     - 31.6
+     - 25.8
+     - 1.77
+   * - cell 1 loads
+     - 14.7
+     - 5.6
+     - 0.83
+   * - cell 1 load PMOS
+     - 4.6
+     - 0.6
+     - 0.26
+   * - cell 1 feedback pair
+     - 9.3
+     - 2.2
+     - 0.52
+   * - cell 1 tails and adaptive source
+     - 0.0
+     - 0.0
+     - 0.00
+   * - cell 2 first pair
+     - 13.3
+     - 4.6
+     - 0.75
+   * - cell 2 later pairs
+     - 7.7
+     - 1.5
+     - 0.43
+   * - cell 2 loads
+     - 3.4
+     - 0.3
+     - 0.19
+   * - cell 2 load PMOS
+     - 1.1
+     - 0.0
+     - 0.06
+   * - cell 2 feedback pair
+     - 2.3
+     - 0.1
+     - 0.13
+   * - cell 2 tails and adaptive source
+     - 0.0
+     - 0.0
+     - 0.00
+   * - output stage
+     - 0.0
+     - 0.0
+     - 0.00
+   * - control path and bias
+     - 0.0
+     - 0.0
+     - 0.00
+   * - root sum of squares of the groups
+     - 47.3
+     - 57.9
+     - 2.66
+   * - all devices
+     - 62.2
+     - 100.0
+     - 3.49
+
+
+The groups add up, as a root sum of squares, to 47.3 mV against 62.2 mV with
+every device drawn. The difference is 1.5 standard errors for 30 samples.
+The later pairs of the first cell now lead, ahead of its own first pair.
+Tails, the output stage, the control path and the bias move only the common
+mode and add nothing. The sign-off run, on the extracted cells with their
+fingers joined, gives its own three sigma figure for the row stage_offset,
+which is quoted in the README.

@@ -131,3 +131,103 @@ The following failures were met in the mixed-signal benches.
      - The reset is asynchronous and rst_n started at 0 with no edge.
      - The check drives rst_n from unknown to 0. d_cosim does the same for
        its inputs.
+
+5. Offset, mismatch and the drawn cells
+=======================================
+
+The following failures were met while the offset was cut and the cells were
+drawn. Each figure is from ``signoff sim`` on signoff/anslim.toml, on the
+schematic unless the row says extracted, over the 30 fixed-seed samples of
+the mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The offset at the output-stage input stayed at 99.9 mV sigma with
+       every load 4 um wide (mismatch, ss_cold).
+     - The loads carry only 9 % of the variance. The first pair of cell 1
+       carries 34 % and the later pairs of cell 1 another 10 %.
+     - Kept the wide loads, and gave cell 1 its own first pair (next rows).
+   * - A 48u by 0.26u first pair in both cells cut the bandwidth from 3.96
+       to 3.42 GHz (ac, ss_hot).
+     - Cell 2's first pair loads the last node of cell 1.
+     - Only the first cell, which the 50 ohm source alone drives, has the
+       long pair (limiting_cell_input). Bandwidth 3.88 GHz, offset 67.6 mV
+       sigma.
+   * - The worst mismatch sample reached only 3.22 GHz (ac over 30 samples,
+       ss_hot), against 3.88 GHz nominal.
+     - Cell 2's feedback pair at gm/ID 14 is steered flat by about 0.2 V of
+       offset, so K falls in the worst samples.
+     - Feedback pair at gm/ID 10 with 1.6 times the current, n1 load scaled
+       to 0.93 of the others. Spread 3.85 to 4.07 GHz.
+   * - A feedback pair at gm/ID 7 left its tail at 0.105 V and the channel
+       at 3.46 GHz (ac, ss_hot).
+     - The larger gate-source voltage pushed the tail and the adaptive
+       source below saturation, and K fell.
+     - gm/ID 10, which keeps the tail at 0.18 V at ss_hot.
+   * - One sample drifted by 1.55 dB at tt (tempsweep over 30 samples).
+     - vctrl spread of 22.8 mV sigma, mostly from the reference mirror that
+       sets the pedestal current (1 % of that current is 7 mV of vctrl).
+     - Reference diode and its copies 2 um long at four times the area,
+       which gave 19.4 mV sigma and a worst drift of 1.48 dB.
+   * - A larger op-amp mirror (20u by 1u) cut the phase margin to 55.6 deg
+       at ff_cold (loop).
+     - The mirror pole moved in.
+     - Mirror kept at 10u by 0.5u. The op-amp's share of the vctrl spread
+       stays at about 12 mV.
+   * - The K reading of the input cell came out at 1.15 to 1.44 (cell).
+     - The reading assumes three equal poles, and the long first pair puts
+       a slower pole on n1.
+     - K is read on the second cell, which has the same feedback devices
+       and loads. The input cell is held by its peaking.
+   * - An eye on Magic's netlist ran for more than 10 minutes against 1
+       minute on the schematic (eye, tt, extracted).
+     - Magic writes one instance a finger, about 930 a cell.
+     - scripts/merge_fingers.py joins equal fingers with m. Both netlists
+       give 3.555 GHz at ss_hot, and the eye takes 112 s.
+   * - Joining fingers into one device with ng raised the cell's bandwidth
+       from 6.7 to 9.1 GHz (cell, tt, extracted).
+     - The kit gives each device a fixed edge capacitance, about 1.6 fF of
+       gate, that a multi-finger device carries once.
+     - Fingers are joined with m, which keeps each finger's own edge
+       capacitance, as Magic's netlist has it.
+   * - signoff extract wrote the merged netlist over Magic's once the
+       configuration named it.
+     - It writes the netlist that a configuration simulates.
+     - Magic's own extraction runs from layout/magic.toml, which names no
+       extracted netlist.
+
+6. Attempts on the stage offset
+===============================
+
+The project's row stage_offset asks for at most 110 mV three sigma at the
+output-stage input at ss_cold. Three attempts were made, each in a
+``signoff sim`` mismatch run on the schematic, and none reached it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Attempt
+     - Change
+     - Three sigma, and what it cost
+   * - 1
+     - Every rppd load 4 um wide, at four times the area.
+     - 308 mV, nothing lost.
+   * - 2
+     - The input cell's first pair 48u by 0.26u (12.5 um2).
+     - 211 mV, bandwidth at ss_hot from 3.96 to 3.88 GHz.
+   * - 3
+     - That pair 72u by 0.36u, or the 0.26u pair with the input cell's
+       second pair 40u by 0.18u.
+     - 180 mV and 191 mV, at 3.73 and 3.76 GHz. Rejected, since
+       extraction takes another 12 % of bandwidth.
+
+The second attempt stands. What is left is spread over the later pairs of
+both cells and the input cell's own first pair, and each further halving of
+a pair's offset quadruples its gate area, which the node before it must
+drive. The figure of the CI run is kept in signoff/pending.

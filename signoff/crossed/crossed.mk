@@ -21,7 +21,7 @@ crossed: rtl
 	    for bench in $(CROSSED_BENCHES); do \
 	        log=$(CROSSED_BUILD)/$$corner.$$bench.txt; \
 	        echo "crossed: $$bench at $$corner"; \
-	        signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner -j $(CROSSED_JOBS) \
+	        signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j $(CROSSED_JOBS) \
 	            --out $(CROSSED_BUILD)/runs/$$corner.$$bench > $$log 2>&1 \
 	            || failed="$$failed $$corner.$$bench"; \
 	        grep -E '^(row|Error|SIGNOFF)' $$log || true; \

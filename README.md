@@ -19,6 +19,15 @@ control voltage, vctrl, turns the load PMOS down and the feedback source up as
 the die warms, so the load resistance and the feedback current rise with
 temperature and the gain stays flat.
 
+The first cell (limiting_cell_input) differs from the second (limiting_cell)
+only in its input pair. The 50 ohm source alone drives it, so that pair is
+48 um by 0.26 um, three times the area of the later pairs, which cuts the
+channel's untrimmed offset where it matters most. Every load is a 4 um wide
+rppd, and the feedback pair runs at gm/ID 10 so that it stays linear under
+the offset that the second cell's output carries. Both cells are drawn by
+layout/limiting_cell.py from the kit's PCells, and the channel is simulated
+with their extracted netlists.
+
 vctrl comes from a PTAT sensor (two weak-inversion PMOS at a 1:8 current
 density) and a two-stage Miller op-amp wired as a summing amplifier. The
 amplifier adds the scaled sensor difference, less a pedestal current, to the
@@ -31,7 +40,7 @@ The block diagram is shown below.
 ```
                +-------------+   +-------------+   +--------------+
   inp/inn ---->| limiting    |-->| limiting    |-->| output_stage |----> outp/outn
-  (50 ohm src) | cell 1      |   | cell 2      |   | CML, squelch |      (150 fF each)
+  (50 ohm src) | cell, input |   | cell        |   | CML, squelch |      (150 fF each)
                +------^------+   +------^------+   +------^-------+
                       | vctrl           | vctrl           | squelch
          +------------+-----------------+                 |
