@@ -41,11 +41,11 @@ include scripts/offset.mk
 # ----------------------------------------------------------------------------
 # Benches at one corner (make ac CORNER=ss_hot)
 # ----------------------------------------------------------------------------
-$(BENCHES): rtl
+$(BENCHES): rtl extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-eye-plot: rtl deps
-	signoff sim $(CONFIG) eye --corner tt
+eye-plot: rtl deps extract
+	signoff sim $(CONFIG) eye --corner tt --samples 0
 	$(PYTHON) -m scripts.eye_plot build/signoff/anslim.sim.eye/spec/eye/tt/eye.dat doc/eye_tt.png
 
 # ----------------------------------------------------------------------------

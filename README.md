@@ -110,20 +110,33 @@ and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ## 3. Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine
-(/usr/local/bin/signoff). It runs every bench of signoff/anslim.toml at each
-locked corner, with a fixed-seed mismatch run where a row asks for one, and
-holds each figure to the locked limits in signoff/anslim.limits.toml. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in signoff/pending, which is the state of this
-first cut.
+The project needs `signoff`, the sign-off command, on PATH. It runs two
+configurations. signoff/anslim.toml runs every bench at each locked corner,
+with a fixed-seed mismatch run where a row asks for one, and holds each figure
+to the locked limits in signoff/anslim.limits.toml. signoff/limiting_cell.toml
+checks the two drawn cells (DRC, LVS and capacitance extraction) and holds the
+extracted cells to the locked limits in signoff/limiting_cell.limits.toml. Its
+planted faults are a layout slip caught by LVS and a circuit slip caught by the
+cell bench. The last line of each run is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in
+signoff/pending.
+
+Magic writes one instance for each finger, about 930 for a cell, which made a
+single eye run take more than ten minutes. scripts/merge_fingers.py joins the
+equal fingers of each device into one instance with m, which keeps every
+finger's model, junction areas and edge capacitance and every extracted
+capacitor. Both configurations simulate these merged netlists, and sign-off
+checks that each still matches its schematic. The merged and the per-finger
+netlists give the same bandwidth (3.555 GHz at ss_hot). With m the kit draws
+mismatch once for each device, as in the schematic, where Magic's per-finger
+netlist would draw it once for each finger and understate the offset.
 
 ## 4. Use
 
 Two commands do all the set-up on a fresh machine. The first runs the main job,
 the channel's eye at the typical corner, and prints its figure and redraws
 doc/eye_tt.png. The second passes the tests, which are the unit tests of the
-measurement code and the whole sign-off run, and then prints signoff/pending.
+measurement code and both sign-off runs, and then prints signoff/pending.
 
 ```
 make eye-plot
@@ -136,14 +149,19 @@ Other targets are listed in the following table.
 |---|---|
 | `make tables` | sg13_lv gm/ID, fT, capacitance-per-gm and delay tables in build/tables (generated, not committed) |
 | `make rtl` | Icarus image of the sequencer for d_cosim |
-| `make ac` (and every bench name) | one bench at one corner, `CORNER=tt` by default |
-| `make test` | unit tests of the measurement code |
+| `make layout` | both limiting cells as GDS in build/gds (never committed) |
+| `make extract` | Magic's netlists in build/extracted and the merged ones in build/merged |
+| `make layout-plot` | doc/limiting_cell.png from the drawn cell |
+| `make ac` (and every bench name) | one bench at one corner, `CORNER=tt` by default, with the mismatch rows of that bench |
+| `make offset-split` | the offset at the output-stage input by device group, on the schematic, about 8 minutes on 2 cores |
+| `make crossed` | every short bench at the four crossed corners, about 30 minutes on 3 cores |
+| `make test` | unit tests of the measurement code and the finger merge |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 
 The machine must have ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-`signoff`, and the IHP SG13G2 kit under PDK_ROOT. Python packages come from
-requirements.txt, and .ci/run installs them together with the Debian packages
-it uses.
+KLayout's Python module, Magic and netgen for `signoff`, and the IHP SG13G2 kit
+under PDK_ROOT. Python packages (gdstk among them) come from requirements.txt,
+and .ci/run installs them together with the Debian packages it uses.
 
 ## 5. Continuous integration
 
@@ -164,7 +182,8 @@ table.
 | circuits | one SPICE subcircuit a block, and the parents temp_control and anslim |
 | benches | plain ngspice decks, one a row group, and the d_cosim chain |
 | rtl | the wake-up sequencer and its d_cosim wrapper |
-| scripts | gm/ID table extraction, eye and wake-up measures, eye plot |
-| tests | unit tests of the measures; tests/cases, tests/fixtures and tests/faults |
-| signoff | anslim.toml, the locked limits copy and pending |
-| doc | design review, design failures and the eye plot |
+| layout | the gdstk script of both limiting cells, its picture and Magic's extraction set-up |
+| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, offset split |
+| tests | unit tests; tests/cases, tests/fixtures and tests/faults |
+| signoff | both configurations, the locked limits copies, pending, and the crossed-corner configuration |
+| doc | design review, design failures, the eye plot and the layout picture |
