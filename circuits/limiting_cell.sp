@@ -73,12 +73,12 @@ XMS     sfoot  vctrl  vshift vshift sg13_lv_pmos w=80u   l=0.5u   ng=16       ; 
 * largest follower current, so it stays in triode with a few mV across it.
 XMSF    sfoot  vbn    vss    vss    sg13_lv_nmos w=20u   l=0.5u   ng=4        ; 40 uA limit at 2 uA/um, off when vbn is pulled low
 XRU     vdd    vshift vss           rppd         w=0.5u  l=153.7u b=0         ; 78 kohm follower pull-up
-XMA     tailf  vshift adeg   vss    sg13_lv_nmos w=0.8u  l=0.13u  ng=1        ; 22 uA at 0 C to 56 uA at 125 C, 27 % of the feedback current (tt)
-XRD     adeg   afoot  vss           rppd         w=0.5u  l=3.34u  b=0         ; 1.9 kohm degeneration, 0.11 V at 125 C
+XMA     tailf  vshift adeg   vss    sg13_lv_nmos w=0.8u  l=0.13u  ng=1        ; 18 uA at 0 C to 44 uA at 125 C, 23 % of the feedback current when hot (tt)
+XRD     adeg   afoot  vss           rppd         w=0.5u  l=3.34u  b=0         ; 1.9 kohm degeneration, 0.08 V at 125 C
 
 * With the follower open in power-down, vshift rises to vdd and the adaptive
 * source would carry the feedback pair's current from the idle loads, so its
 * foot opens with vbn too.
-XMAF    afoot  vbn    vss    vss    sg13_lv_nmos w=65u   l=0.5u   ng=13       ; 130 uA limit at 2 uA/um, twice the largest adaptive current
+XMAF    afoot  vbn    vss    vss    sg13_lv_nmos w=65u   l=0.5u   ng=13       ; 130 uA limit at 2 uA/um, three times the largest adaptive current
 
 .ends limiting_cell

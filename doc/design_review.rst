@@ -296,3 +296,136 @@ Tails, the output stage, the control path and the bias move only the common
 mode and add nothing. The sign-off run, on the extracted cells with their
 fingers joined, gives its own three sigma figure for the row stage_offset,
 which is quoted in the README.
+
+6. Crossed corners
+==================
+
+Each block's short bench was run once, outside CI, with ``make crossed`` at
+the crossings that the specification's ranges allow, on the circuits and
+drawn cells of this revision (the data path extracted, the control path and
+bias on the schematic). The locked corners stay as they are. The crossings
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 10 20
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_cold_hv
+     - ss
+     - 1.32 V
+     - 0 C
+     - wcs
+   * - ss_cold_hv_bcs
+     - ss
+     - 1.32 V
+     - 0 C
+     - bcs
+   * - ff_hot_lv
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - ff_hot_lv_wcs
+     - ff
+     - 1.08 V
+     - 125 C
+     - wcs
+
+The benches were cell, ac, tempsweep, loop, ctrl, wakeup and power, each
+with every row of the channel's configuration. Rows that run at 0 C and
+125 C ran at both ends, not at the crossing's own temperature. The figures
+are given in the following table, with misses in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Row
+     - ss_cold_hv
+     - ss_cold_hv_bcs
+     - ff_hot_lv
+     - ff_hot_lv_wcs
+   * - gain
+     - 30.93 dB
+     - 26.55 dB
+     - 26.20 dB
+     - 29.03 dB
+   * - bandwidth
+     - 4.38 GHz
+     - 4.43 GHz
+     - 4.08 GHz
+     - 4.06 GHz
+   * - gain_drift
+     - **2.09 dB**
+     - 0.77 dB
+     - 0.93 dB
+     - 1.37 dB
+   * - cell_stability
+     - 0.12 dB
+     - 0.05 dB
+     - 0.02 dB
+     - 0.06 dB
+   * - feedback_k
+     - 0.80
+     - 0.77
+     - 0.74
+     - 0.77
+   * - tail_headroom
+     - 0.302 V
+     - 0.325 V
+     - 0.173 V
+     - 0.160 V
+   * - opamp_phase_margin
+     - 72.7 deg
+     - 66.6 deg
+     - 63.7 deg
+     - 70.1 deg
+   * - vctrl_range
+     - 211 mV
+     - 291 mV
+     - 142 mV
+     - 113 mV
+   * - load_overdrive
+     - 0.194 V
+     - 0.081 V
+     - **0.037 V**
+     - 0.153 V
+   * - wakeup
+     - 132.6 ns
+     - 133.0 ns
+     - 132.2 ns
+     - 135.8 ns
+   * - active_power
+     - 26.97 mW
+     - 27.20 mW
+     - 23.02 mW
+     - 22.85 mW
+
+No block stopped working: every run converged, every measure was found, no
+cell peaked by more than 0.12 dB, and vctrl stayed inside the op-amp's
+output range. The stretch bandwidth of 5 GHz was missed at all four. The
+sleep current reads 448 uA at both fast hot crossings, almost all of it
+leakage of the cell and output-stage tails with their gates at vss. The
+specification bounds it at 27 C only, so no row is missed there.
+
+Two rows were missed, both from one cause. The replica of the load PMOS is
+fed by an l=0.5u copy of vbn whose drain sits one source-gate voltage below
+vdd, so its current, and the replica's source-gate voltage, follow the
+supply by channel-length modulation. The load overdrive rises by 46 mV from
+1.08 V to 1.32 V (ctrl at ss_hot's process and passives). At ss and 1.32 V
+the loads conduct too much when hot, and the channel falls from 30.94 dB at
+0 C to 28.84 dB at 125 C. At ff and 1.08 V the overdrive at 125 C is 0.037 V
+against the 0.05 V of load_overdrive. A replica four times wider with a
+refitted pedestal and gain was tried (G 9.2, pedestal 30 um wide), and it
+left the drift at 2.18 dB at ss_cold_hv while it raised the drift at ss_hot
+to 1.18 dB, so it was not kept. The fix is a cascoded sink, which needs a
+lower replica density to leave room at 1.08 V and a refit of the pedestal.
+Both cases are listed in signoff/pending. The load PMOS is also out of
+triode at 125 C at ss_cold_hv_bcs and ff_hot_lv (its overdrive less its
+drain-source voltage is -0.032 V and -0.058 V), as at ff_cold, which
+budget_load_margin lists.

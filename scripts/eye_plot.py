@@ -24,7 +24,7 @@ def main(argv=None):
     parser.add_argument("picture")
     parser.add_argument("--rate", type=float, default=5e9)
     parser.add_argument("--skip", type=float, default=10e-9)
-    parser.add_argument("--title", default="anslim eye, 5 Gb/s PRBS7, 50 mVpp in, tt 1.2 V 27 C, schematic")
+    parser.add_argument("--title", default="anslim eye, 5 Gb/s PRBS7, 50 mVpp in, tt 1.2 V 27 C, extracted cells")
     args = parser.parse_args(argv)
 
     time, volts = eye_post.read_record(args.record)

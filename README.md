@@ -68,42 +68,75 @@ The ports of the analog top cell are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads and the
-kit's junction areas, since the limiting cell is not drawn yet. The figures are
-those of the CI run recorded in section 5. The corner is the worst one of the
-locked set (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 125 C, ss_cold at 1.08 V
-and 0 C, ff_cold at 1.32 V and 0 C, with wcs passives at ss and bcs at ff).
+Every figure below is from the CI run recorded in section 5. In it both
+limiting cells are their extracted netlists (Magic's capacitance extraction,
+fingers joined as section 3 describes), while the output stage, the control
+path and the bias are schematics with the kit's junction areas and estimated
+wire loads. signoff labels every row of this configuration "on the
+schematic", and notes beside them which blocks had no layout extracted; the
+figures themselves are those of the extracted cells. The corner is the worst
+one of the locked set (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 125 C,
+ss_cold at 1.08 V and 0 C, ff_cold at 1.32 V and 0 C, with wcs passives at
+ss and bcs at ff).
 
 The locked rows and the project's own review rows are listed in the following
 table, each with its worst figure over the corners where it runs.
 
-| Row | Limit | Worst figure | At | Range over corners | Source |
+| Row | Limit | Worst figure | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| eye_typical, eye opening at tt | at least 70 % | 99.9 % | tt | | schematic |
-| eye_corners, eye opening | at least 70 % | 99.9 % | ss_cold | 99.9 to 100.1 % | schematic |
-| gain, low-frequency gain | at least 24 dB | 27.5 dB | ss_hot | 27.5 to 29.8 dB | schematic |
-| gain_drift, 0 C to 125 C | at most 1.5 dB | 0.55 dB | ff_cold | 0.16 to 0.55 dB | schematic |
-| bandwidth, -3 dB | at least 3 GHz | 3.84 GHz | ss_hot | 3.84 to 5.30 GHz | schematic |
-| bandwidth_stretch (stretch, unmet) | at least 5 GHz | 3.84 GHz | ss_hot | 3.84 to 5.30 GHz | schematic |
-| opamp_phase_margin | at least 55 deg | 61.6 deg | ff_cold | 61.6 to 71.7 deg | schematic |
-| mismatch_gain, 30 samples at 22 dB | at least 29 of 30 | 30 of 30, lowest 22.8 dB | ss_cold | | schematic |
-| wakeup, enable to settled tone | at most 200 ns | 133.8 ns | ss_hot | 133.0 to 133.8 ns | schematic with the sequencer |
-| active_power | at most 40 mW | 24.4 mW | tt | | schematic |
-| sleep_current (stretch) | at most 5 uA | 4.6 uA | tt | | schematic |
-| vctrl_range, margin to the op-amp output range | at least 0 mV | 37.8 mV | ss, 0 C | 37.8 to 446 mV | schematic |
-| cell_stability, peaking of one cell | at most 1 dB | 0.27 dB | ff_cold, 125 C | 0 to 0.27 dB | schematic |
+| eye_typical, eye opening at tt | at least 70 % | 99.9 % | tt | | extracted cells |
+| eye_corners, eye opening | at least 70 % | 99.9 % | tt | 99.9 to 100.1 % | extracted cells |
+| gain, low-frequency gain | at least 24 dB | 26.7 dB | ss_hot | 26.7 to 28.9 dB | extracted cells |
+| gain_drift, 0 C to 125 C | at most 1.5 dB | 0.88 dB | ff_cold | 0.56 to 0.88 dB | extracted cells |
+| bandwidth, -3 dB | at least 3 GHz | 3.55 GHz | ss_hot | 3.55 to 4.94 GHz | extracted cells |
+| bandwidth_stretch (stretch, unmet) | at least 5 GHz | 3.55 GHz | ss_hot | 3.55 to 4.94 GHz | extracted cells |
+| opamp_phase_margin | at least 55 deg | 64.3 deg | ff_cold | 64.3 to 73.4 deg | schematic loop, extracted cells as gate load |
+| mismatch_gain, 30 samples at 22 dB | at least 29 of 30 | 30 of 30, lowest sample 26.05 dB (sample 12) | ss_cold | | extracted cells, fingers joined |
+| wakeup, enable to settled tone | at most 200 ns | 135.4 ns | ss_hot | 132.8 to 135.4 ns | extracted cells with the sequencer |
+| active_power | at most 40 mW | 24.7 mW | tt | | extracted cells |
+| sleep_current (stretch) | at most 5 uA | 4.76 uA | tt | | extracted cells |
+| vctrl_range, margin to the op-amp output range | at least 0 mV | 35.6 mV | ss, 0 C | 35.6 to 446 mV | schematic control path, extracted cells as gate load |
+| cell_stability, peaking of each cell | at most 1 dB | 0.22 dB | ff_cold, 125 C | 0 to 0.22 dB | extracted cells |
 | model_gain | at most 1 dB | not measured | | | model not written yet |
 | sequencer_bench, setup, hold, routing | 0 failures, no negative slack, 0 violations | not measured | | | bench and flow not written yet |
-| load_overdrive (review) | at least 0.05 V | 0.068 V | ff_cold, 125 C | 0.068 to 0.373 V | schematic |
-| feedback_k (review) | 0.35 to 0.95 | 0.87 | ff_cold, 125 C | 0.72 to 0.87 | schematic |
-| tail_headroom (review) | at least 0.1 V | 0.138 V | ss_hot | 0.138 to 0.382 V | schematic |
-| stage_offset, 3 sigma (review, unmet) | at most 110 mV | 325 mV | ss_cold | | schematic |
+| load_overdrive (review) | at least 0.05 V | 0.068 V | ff_cold, 125 C | 0.068 to 0.376 V | schematic control path |
+| feedback_k (review) | 0.35 to 0.95 | 0.84 | ff_cold, 125 C | 0.70 to 0.84 | extracted cells |
+| tail_headroom (review) | at least 0.1 V | 0.121 V | ss_hot | 0.121 to 0.372 V | extracted cells |
+| stage_offset, 3 sigma (review, unmet) | at most 110 mV | 157 mV | ss_cold | worst sample 135 mV (sample 12) | extracted cells, fingers joined |
+
+The project's rows over mismatch samples are listed in the following table.
+Each runs 30 fixed-seed samples on the extracted cells with their fingers
+joined, so the kit draws mismatch once for each device, as in the schematic.
+The schematic alone gives 62 mV of offset sigma at the output-stage input
+against 52 mV here (doc/design_review.rst, section 5). No sample failed.
+
+| Row | Limit | Figure | Worst sample | At |
+|---|---|---|---|---|
+| eye_mismatch | at least 29 of 30 open to 70 % | 30 of 30 | 99.47 % (sample 28) | ss_cold |
+| bandwidth_mismatch | at least 29 of 30 at 3 GHz | 30 of 30 | 3.33 GHz (sample 12) | ss_hot |
+| peaking_mismatch | at most 1 dB in every sample | 0 to 0.056 dB | 0.056 dB (sample 12) | ss_hot |
+| drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.17 dB (sample 30) | tt |
+| drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.24 dB (sample 3) | ff_cold |
+
+The crossed corners (ss at 1.32 V and 0 C, ff at 1.08 V and 125 C, each with
+both sets of passives) were run once outside CI with `make crossed`. Every
+block worked there, and two rows were missed, gain_drift at ss, 1.32 V (2.09
+dB) and load_overdrive at ff, 1.08 V, 125 C (0.037 V), both from the load
+replica's supply dependence. They are listed in signoff/pending and described
+in doc/design_review.rst, section 6.
 
 The eye at the typical corner is shown below (`make eye-plot`).
 
 ![eye at tt](doc/eye_tt.png)
 
-Rows that are not built yet, budgets that the first cut misses and parts of the
+The drawn limiting cell is shown below (`make layout-plot`). The first pair
+is interleaved with dummies at the centre, the two halves are mirrored about
+the horizontal axis with each side's loads and triode PMOS side by side, and
+the tails fill the rows above and below the core. Each cell is 9,100 um2.
+
+![limiting cell layout](doc/limiting_cell.png)
+
+Rows that are not built yet, budgets that the design misses and parts of the
 specification still to come stand in [signoff/pending](signoff/pending), which CI
 prints. The design review is kept in [doc/design_review.rst](doc/design_review.rst)
 and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
