@@ -131,6 +131,20 @@ The following failures were met in the mixed-signal benches.
      - The reset is asynchronous and rst_n started at 0 with no edge.
      - The check drives rst_n from unknown to 0. d_cosim does the same for
        its inputs.
+   * - vctrl dipped to about -50 mV near 55 ns in the wake-up run at every
+       corner, while the op-amp was still off (sign-off, wakeup bench).
+     - When en_bias rises, each cell's foot switch pulls the follower node
+       vshift from vdd to 0.35 V, and the 80u by 0.5u follower's gate pulls
+       about 0.4 pC out of vctrl through the op-amp's 2 um power-down
+       device.
+     - Power-down device 8 um wide, which holds the dip near -13 mV. The dip
+       was harmless before, since it forward-biases the drains on vctrl by
+       49 mV and is over before en_sensor.
+   * - The power bench took about 10 minutes at tt (sign-off, power bench).
+     - ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, and
+       the data edges set the time step over the whole 700 ns.
+     - xtrtol=7, and the data as a 300-period burst around the active
+       window. The run takes about 2 minutes with the same figures.
 
 5. Offset, mismatch and the drawn cells
 =======================================
