@@ -87,6 +87,10 @@ echo "vload_margin = $&vload_margin"
 * response of each cell under test, the input cell first
 ac dec 50 10meg 100g
 foreach index 1 2
+
+* A failed measure keeps its last value, so the first cell's figures are
+* cleared before the second cell is measured.
+  unlet gain_db peak_db bw_hz f180_hz gain180_db
   if $index = 1
     let response = (v(d1p) - v(d1n)) / (v(inp) - v(inn))
   else
