@@ -5,9 +5,9 @@
 fingers of each device into one instance with m set, so that the kit draws
 mismatch once for each device, as in the schematic, and a bench simulates
 about forty instances instead of nine hundred. Each finger keeps its own
-model, areas and edge capacitance, so the result equals Magic's netlist in
-every operating point and small-signal figure. Resistors and every
-capacitor are kept.
+model and edge capacitance, and the copies share the device's total junction
+areas, so the operating point and small-signal response are those of
+Magic's netlist. Resistors and every capacitor are kept.
 
     python3 -m scripts.merge_fingers build/extracted/limiting_cell.spice build/merged/limiting_cell.spice
 """
