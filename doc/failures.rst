@@ -209,6 +209,13 @@ the mismatch rows.
        gate, that a multi-finger device carries once.
      - Fingers are joined with m, which keeps each finger's own edge
        capacitance, as Magic's netlist has it.
+   * - A fault copy's layout build failed with a missing
+       /tmp/bondpad_code_pre.py (sign-off, faults of the drawn cells).
+     - The kit's PCell library writes and removes fixed names in the
+       temporary folder while it loads, and sign-off builds the two fault
+       copies at once.
+     - layout/limiting_cell.py loads the library from a temporary folder of
+       its own. Four runs at once then passed.
    * - signoff extract wrote the merged netlist over Magic's once the
        configuration named it.
      - It writes the netlist that a configuration simulates.

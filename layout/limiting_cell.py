@@ -1,9 +1,12 @@
 # ============================================================================
 # limiting_cell.py        gdstk layout of the limiting cell
 # ============================================================================
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -12,6 +15,12 @@ import klayout.db as kdb
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and removes fixed file names in the
+# temporary folder while it loads, so two runs at once (the fault copies of
+# sign-off) break each other. Each run loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="limiting_cell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 OUTPUT = Path("build/gds")
