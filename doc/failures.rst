@@ -137,9 +137,10 @@ The following failures were met in the mixed-signal benches.
        vshift from vdd to 0.35 V, and the 80u by 0.5u follower's gate pulls
        about 0.4 pC out of vctrl through the op-amp's 2 um power-down
        device.
-     - Power-down device 8 um wide, which holds the dip near -13 mV. The dip
-       was harmless before, since it forward-biases the drains on vctrl by
-       49 mV and is over before en_sensor.
+     - Power-down device 8 um wide, which holds the dip to -10.5 to -12.6 mV
+       at the four corners (sign-off, wakeup bench). The dip was harmless
+       before, since it forward-biases the drains on vctrl by 49 mV and is
+       over before en_sensor.
    * - The power bench took about 10 minutes at tt (sign-off, power bench).
      - ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, and
        the data edges set the time step over the whole 700 ns.

@@ -198,12 +198,16 @@ and .ci/run installs them together with the Debian packages it uses.
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses and calls `make check`. One timed run, on commit f4cc3b5 on
-this machine (8 cores) with an empty HOME, took 5 min 53 s in all, of which the
-sign-off run took 5 min 47 s. It ended in SIGNOFF OPEN, with 14 of 20 rows met
-and the other six listed in signoff/pending. The figures of section 2 come from
-that run. The eye plot comes from the earlier CI run on commit 2f80e0b, whose
-circuits and eye figure are the same.
+.ci/run installs what it uses and calls `make check`. One timed run, on commit
+8f95b6a in a fresh clone on this machine (8 cores) with an empty HOME, took
+14 min 46 s in all, of which `make check` took 879 s and the channel's
+sign-off 809 s of simulation. It ended in SIGNOFF OPEN for signoff/anslim.toml,
+with 18 of the 24 items of its spec check passed and the other six listed in
+signoff/pending, and in SIGNOFF PASS for signoff/limiting_cell.toml, both
+faults caught. The figures of
+section 2 come from that run. An earlier run on commit 4750beb gave the same
+figures in 17 min 4 s. The eye plot was redrawn with `make eye-plot` on the
+same circuits and drawn cells.
 
 ## 6. Tree
 
