@@ -204,10 +204,9 @@ and .ci/run installs them together with the Debian packages it uses.
 sign-off 809 s of simulation. It ended in SIGNOFF OPEN for signoff/anslim.toml,
 with 18 of the 24 items of its spec check passed and the other six listed in
 signoff/pending, and in SIGNOFF PASS for signoff/limiting_cell.toml, both
-faults caught. The figures of
-section 2 come from that run. An earlier run on commit 4750beb gave the same
-figures in 17 min 4 s. The eye plot was redrawn with `make eye-plot` on the
-same circuits and drawn cells.
+faults caught. The figures of section 2 come from that run. An earlier run on
+commit 4750beb gave the same figures in 17 min 4 s. The eye plot was redrawn
+with `make eye-plot` on the same circuits and drawn cells.
 
 ## 6. Tree
 
