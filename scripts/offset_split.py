@@ -19,21 +19,18 @@ from pathlib import Path
 # Device groups
 # ----------------------------------------------------------------------------
 # Patterns match hierarchical device names below the channel top, in any case.
-GROUPS = (
-    ("cell 1 first pair",                  ("xcell1.XMP1*",)),
-    ("cell 1 later pairs",                 ("xcell1.XMP2*", "xcell1.XMP3*")),
-    ("cell 1 loads",                       ("xcell1.XRT*", "xcell1.XRB*")),
-    ("cell 1 load PMOS",                   ("xcell1.XML*",)),
-    ("cell 1 feedback pair",               ("xcell1.XMF*",)),
-    ("cell 1 tails and adaptive source",   ("xcell1.XMT*", "xcell1.XMS*", "xcell1.XRU*", "xcell1.XMA*", "xcell1.XRD*")),
-    ("cell 2 first pair",                  ("xcell2.XMP1*",)),
-    ("cell 2 later pairs",                 ("xcell2.XMP2*", "xcell2.XMP3*")),
-    ("cell 2 loads",                       ("xcell2.XRT*", "xcell2.XRB*")),
-    ("cell 2 load PMOS",                   ("xcell2.XML*",)),
-    ("cell 2 feedback pair",               ("xcell2.XMF*",)),
-    ("cell 2 tails and adaptive source",   ("xcell2.XMT*", "xcell2.XMS*", "xcell2.XRU*", "xcell2.XMA*", "xcell2.XRD*")),
-    ("output stage",                       ("xout.*",)),
-    ("control path and bias",              ("xtemp.*", "xbias.*")),
+CELL_GROUPS = (
+    ("first pair",                  ("XMP1*",)),
+    ("later pairs",                 ("XMP2*", "XMP3*")),
+    ("loads",                       ("XRT*", "XRB*")),
+    ("load PMOS",                   ("XML*",)),
+    ("feedback pair",               ("XMF*",)),
+    ("tails and adaptive source",   ("XMT*", "XMS*", "XRU*", "XMA*", "XRD*")),
+)
+GROUPS = tuple((f"cell {number} {label}", tuple(f"xcell{number}.{pattern}" for pattern in patterns))
+               for number in (1, 2) for label, patterns in CELL_GROUPS) + (
+    ("output stage",                ("xout.*",)),
+    ("control path and bias",       ("xtemp.*", "xbias.*")),
 )
 
 # Kit devices that take the instance parameter mm_ok
