@@ -14,7 +14,7 @@
 * diode and its copies are 2 um long. The cascodes stay short, because a
 * larger gate on iref makes the enable kick take 200 ns to recover.
 XMrefc  iref  iref  nref  vss  sg13_lv_nmos w=10u   l=0.5u ng=2   ; 2 uA/um, gm/ID 17.4, cascode gate (nmos l0.5 tt)
-XMref   nref  nref  vss   vss  sg13_lv_nmos w=40u   l=2u   ng=8   ; 0.5 uA/um, 80 um2 for matching (nmos l2 tt)
+XMref   nref  nref  vss   vss  sg13_lv_nmos w=40u   l=2u   ng=8   ; 0.5 uA/um, 80 um2 for matching
 
 * ----------------------------------------------------------------------------
 * Enable
