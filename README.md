@@ -199,13 +199,13 @@ and .ci/run installs them together with the Debian packages it uses.
 ## 5. Continuous integration
 
 .ci/run installs what it uses and calls `make check`. One timed run, on commit
-8f95b6a in a fresh clone on this machine (8 cores) with an empty HOME, took
-14 min 46 s in all, of which `make check` took 879 s and the channel's
-sign-off 809 s of simulation. It ended in SIGNOFF OPEN for signoff/anslim.toml,
+10b7935 in a fresh clone on this machine (8 cores) with an empty HOME, took
+14 min 42 s in all, of which `make check` took 874 s and the channel's
+sign-off 812 s of simulation. It ended in SIGNOFF OPEN for signoff/anslim.toml,
 with 18 of the 24 items of its spec check passed and the other six listed in
 signoff/pending, and in SIGNOFF PASS for signoff/limiting_cell.toml, both
-faults caught. The figures of section 2 come from that run. An earlier run on
-commit 4750beb gave the same figures in 17 min 4 s. The eye plot was redrawn
+faults caught. The figures of section 2 come from that run. Earlier runs on
+commits 4750beb and 8f95b6a gave the same figures in 17 min 4 s and 14 min 46 s. The eye plot was redrawn
 with `make eye-plot` on the same circuits and drawn cells.
 
 ## 6. Tree
