@@ -35,6 +35,9 @@ build/tables/.done: scripts/gmid.py | deps
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
 include rtl/rtl.mk
+include flow/flow.mk
+include model/model.mk
+include doc/datasheet.mk
 include layout/layout.mk
 include scripts/offset.mk
 
@@ -46,7 +49,7 @@ $(BENCHES): rtl extract
 
 eye-plot: rtl deps extract
 	signoff sim $(CONFIG) eye --corner tt --samples 0
-	$(PYTHON) -m scripts.eye_plot build/signoff/anslim.sim.eye/spec/eye/tt/eye.dat doc/eye_tt.png
+	$(PYTHON) -m scripts.eye_plot build/signoff/anslim.sim.eye/spec/eye/tt/eye.dat build/eye_tt.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -80,5 +80,10 @@ print bw_ghz bw_ok
 meas ac peak_db max gain
 let peaking_db = peak_db - gain_db
 print peaking_db
+
+* record for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain
 .endc
 .end

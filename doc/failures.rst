@@ -253,3 +253,36 @@ The second attempt stands. What is left is spread over the later pairs of
 both cells and the input cell's own first pair, and each further halving of
 a pair's offset quadruples its gate area, which the node before it must
 drive. The figure of the CI run is kept in signoff/pending.
+
+7. Channel model
+================
+
+The following failures were met while the model of the channel was brought
+up. The runs were the model bench (``signoff sim signoff/anslim.toml model``)
+and the long PRBS runs of ``make model-prbs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A first fit with each cell's response taken up to 10 GHz missed the
+       transistors by 1.0 to 1.7 dB a cell (model bench, tt).
+     - Above about 6 GHz the cell has poles and zeros beyond its three
+       stage poles.
+     - The fit and the comparison stop at 5 GHz, where each cell fits within
+       0.15 dB.
+   * - With quadratic laws of vctrl and temperature the channel missed by
+       0.6 dB (model bench, tt).
+     - The gain law bends more than a quadratic over 0 C to 125 C and
+       60 mV either side of the control law.
+     - Cubic surfaces, and a right-half-plane zero in the output stage for
+       its gate-drain charge. The worst error fell to 0.29 dB.
+   * - A PRBS15 run at 5 Gb/s on the model had not ended after ten minutes
+       (make model-prbs, tt).
+     - Trapezoidal steps rang on the model's stage nodes in the flat parts
+       of the pattern and shrank the step to under a femtosecond.
+     - The PRBS deck runs with gear, as the sign-off runs do, and a run takes
+       about two minutes.
