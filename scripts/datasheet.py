@@ -258,13 +258,29 @@ def write_electrical(path, lines, origin):
 # ----------------------------------------------------------------------------
 # Pictures
 # ----------------------------------------------------------------------------
-def corner_label(corner, conditions, swept=False):
+def corner_label(corner, conditions):
     condition = conditions.get(corner)
     if condition is None:
         return corner
-    if swept:
-        return f"{corner}, {condition['vdd']:g} V"
     return f"{corner}, {condition['vdd']:g} V, {condition['temp']:g} C"
+
+
+def swept(laws, conditions):
+    """One sweep for each process and supply, since the sweep sets the temperature.
+
+    Corners that differ only in temperature (ss_hot and ss_cold) give the same
+    sweep, and one line is drawn for them under both names."""
+    groups = {}
+    for corner in laws:
+        condition = conditions.get(corner, {})
+        key = tuple(condition.get(name) for name in ("process", "vdd", "res", "cap", "hbt")) or corner
+        groups.setdefault(key, []).append(corner)
+    lines = {}
+    for corners in groups.values():
+        vdd = conditions.get(corners[0], {}).get("vdd")
+        label = " and ".join(corners) + (f", {vdd:g} V" if vdd is not None else "")
+        lines[label] = laws[corners[0]]
+    return lines
 
 
 def finish(figure, path, footer):
@@ -302,12 +318,11 @@ def draw_gain_frequency(gains, path, conditions, footer):
 def draw_gain_temperature(laws, path, conditions, footer):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     colours = {}
-    for corner, columns in laws.items():
+    for label, columns in swept(laws, conditions).items():
         line, = axes.plot(columns["temp_c"], columns["gain_law_db"], linewidth=1.0, marker=".")
         axes.plot(columns["temp_c"], columns["gain_fixed_db"], linewidth=1.0, linestyle="--", color=line.get_color())
-        colours[corner] = line.get_color()
-    handles = [Line2D([], [], color=colour, label=corner_label(corner, conditions, swept=True))
-               for corner, colour in colours.items()]
+        colours[label] = line.get_color()
+    handles = [Line2D([], [], color=colour, label=label) for label, colour in colours.items()]
     handles += [Line2D([], [], color="black", label="adaptive vctrl"),
                 Line2D([], [], color="black", linestyle="--", label="vctrl held at its 27 C value")]
     axes.legend(handles=handles, fontsize=7)
@@ -320,9 +335,8 @@ def draw_gain_temperature(laws, path, conditions, footer):
 
 def draw_vctrl_temperature(laws, path, conditions, footer):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
-    for corner, columns in laws.items():
-        axes.plot(columns["temp_c"], columns["vctrl_v"], linewidth=1.0, marker=".",
-                  label=corner_label(corner, conditions, swept=True))
+    for label, columns in swept(laws, conditions).items():
+        axes.plot(columns["temp_c"], columns["vctrl_v"], linewidth=1.0, marker=".", label=label)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("vctrl (V)")
     axes.set_title("control voltage against temperature", fontsize=9)

@@ -1,0 +1,376 @@
+==========================================================
+anslim: limiting pre-driver channel, IHP SG13G2, datasheet
+==========================================================
+
+1. Description
+==============
+
+anslim is an inductorless limiting pre-driver channel for the Mach-Zehnder
+modulator driver of a silicon-photonics transmitter. It takes DC-coupled
+differential data from a 50 ohm source, amplifies and limits it by more than
+24 dB over at least 3 GHz, and drives the modulator driver's input, which is
+150 fF on each side. Its gain stays within 1.5 dB from 0 C to 125 C at every
+process and supply corner, so the data path needs no calibration as the die
+warms. The macro is built from sg13_lv devices, rppd resistors and cap_cmim
+capacitors on one 1.2 V supply.
+
+Two limiting cells and a CML output stage carry the data. Each cell holds
+three common-source differential stages with an active feedback
+transconductor from the third stage back to the first. Every load is an rppd
+resistor with a PMOS triode device across its upper part, and every feedback
+tail has an NMOS source beside it. One control voltage, vctrl, turns the
+load PMOS down and the feedback source up as the temperature rises, so the
+load resistance and the feedback current grow and the gain stays flat. vctrl
+comes from a PTAT sensor and a two-stage Miller op-amp wired as a summing
+amplifier, referenced to a replica of the load PMOS. A synthesised
+SystemVerilog sequencer on a 100 MHz clock wakes the channel from power-down
+and releases the output squelch once every block has settled.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+                  +-------------+   +-------------+   +--------------+
+     inp/inn ---->| limiting    |-->| limiting    |-->| output_stage |----> outp/outn
+     (50 ohm src) | cell, input |   | cell        |   | CML, squelch |      (150 fF each)
+                  +------^------+   +------^------+   +------^-------+
+                         | vctrl           | vctrl           | squelch
+            +------------+-----------------+                 |
+            |                                                |
+      +-----+------+   +-----------+        +----------------+--+
+      | opamp      |<--| ptat      |        | wakeup_sequencer  |<-- clk, rst_n, enable
+      | summing    |   | sensor    |        | (SystemVerilog)   |
+      +-----^------+   +-----^-----+        +--+-----+-----+----+
+            | en_opamp       | en_sensor       |     |     |
+            +----------------+-----------------+     |     |
+      iref ---> bias (mirrors, power-down) <--- en_bias    |
+                vbn, vbp to every block                    squelch
+
+2. Pins
+=======
+
+The pins of the analog macro (anslim) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Pin
+     - Type
+     - Function
+   * - inp, inn
+     - input
+     - Differential data, DC-coupled, common mode vdd - 0.2 V
+   * - outp, outn
+     - output
+     - Limited differential data into 150 fF per side
+   * - iref
+     - input
+     - 20 uA reference current, sunk by the macro from its own supply
+   * - en_bias, en_sensor, en_opamp
+     - input
+     - Block enables from the sequencer, active high
+   * - squelch
+     - input
+     - Holds the output at zero differential while high
+   * - vdd, vss
+     - supply
+     - 1.2 V analog supply and ground
+
+The pins of the sequencer (wakeup_sequencer) are listed in the following
+table. It runs on the digital supply of the standard cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Pin
+     - Type
+     - Function
+   * - clk
+     - input
+     - 100 MHz clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - enable
+     - input
+     - Asynchronous channel enable, active high
+   * - en_bias, en_sensor, en_opamp
+     - output
+     - Block enables to the macro
+   * - squelch
+     - output
+     - Output squelch to the macro, high in reset and power-down
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions in the following table. The
+corners of sign-off combine them as section 4 lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Junction temperature
+     - 0 C
+     - 27 C
+     - 125 C
+   * - Reference current iref
+     -
+     - 20 uA
+     -
+   * - Input common mode
+     -
+     - vdd - 0.2 V
+     -
+   * - Source impedance, each side
+     -
+     - 50 ohm
+     -
+   * - Load, each side
+     -
+     - 150 fF
+     -
+   * - Sequencer clock
+     -
+     - 100 MHz
+     -
+
+4. Electrical characteristics
+=============================
+
+The characteristics below are those of the sign-off in the CI run on commit
+7a579e2, which also drew every plot of this datasheet, at four corners: tt (1.20 V, 27 C), ss_hot (1.08 V,
+125 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the worst-case
+passives at the slow corners and the best-case ones at the fast corner. Both
+limiting cells are simulated from their extracted layout, and the output
+stage, the control path and the bias from their schematics with the kit's
+junction areas and estimated wire loads. Rows over mismatch run 30
+fixed-seed samples. Each row gives its limit, its worst figure with the
+corner where it was found, and where the figure comes from.
+
+.. include:: electrical.rst
+
+Gain is taken from the source EMF to the loaded output. The channel's gain
+against frequency at each corner is shown below.
+
+.. image:: gain_frequency.png
+
+The eye at 5 Gb/s with PRBS7 at 50 mVpp is shown below, at the typical
+corner and at the corner with the smallest opening. In this run the
+smallest opening is the typical corner's own, so the two plots are the same.
+
+.. image:: eye_tt.png
+
+.. image:: eye_worst.png
+
+The offset is untrimmed and DC coupling carries it to the output. Its three
+sigma at the output-stage input misses the project's own 110 mV row, as
+signoff/pending records, while every mismatch row of the specification holds
+in all 30 samples.
+
+5. Power-down and wake-up
+=========================
+
+With enable low the sequencer holds every block enable low and squelch high.
+The reference diode keeps conducting, every copied gate is pulled to its
+rail, and vctrl is pulled to vss, so the macro draws only leakage from vdd.
+
+The sequencer synchronises enable with two flip-flops and then steps through
+the sequence in the following table, counted in clock cycles from the edge
+that asserts en_bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Cycle
+     - Output
+     - Block
+   * - 0
+     - en_bias high
+     - Reference copies settle in about 20 ns
+   * - 2
+     - en_sensor high
+     - PTAT sensor settles
+   * - 4
+     - en_opamp high
+     - Op-amp slews and vctrl settles
+   * - 10
+     - squelch low
+     - Data reaches the output
+
+When enable falls, squelch is asserted on the first clock edge after the
+synchroniser, and every enable drops on the next edge, so the output is
+quiet before the blocks lose their bias. An enable that falls during the
+sequence restarts it from cycle 0 on its next rise. A pulse that no clock
+edge samples is ignored. The wake-up of the whole channel with the sequencer
+in the loop, from the rising edge of enable at the typical corner, is shown
+below.
+
+.. image:: wakeup.png
+
+The sequencer is checked by a self-checking Icarus testbench (tb/) around a
+behavioural model of the blocks it wakes, and by a reset test that counts
+any unknown output as a failure. Both ended with no failure. It is placed and
+routed by the kit's stock OpenROAD flow (flow/) at 100 MHz with a 5 % derate,
+timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. The
+worst setup slack is 6.98 ns, the worst hold slack 0.099 ns at the fast
+library, and the router leaves no violation. The flow's own LVS
+target fails as installed and is not run, so the sequencer's layout is not
+checked against its netlist.
+
+6. Control law
+==============
+
+vctrl is vdd less the source-gate voltage of a replica of the load PMOS,
+plus G times the PTAT sensor difference, less a pedestal. The load PMOS
+therefore sees an overdrive that follows temperature alone and not its own
+threshold corner. vctrl against temperature at each corner is shown below.
+
+.. image:: vctrl_temperature.png
+
+The gain against temperature at each corner is shown below, with the law
+working and with vctrl held at its 27 C value, from the model bench's
+transistor runs. Without the law the channel loses 6 to 7 dB from 0 C to
+125 C, and with it 0.6 to 0.9 dB. The slow corners differ only in
+temperature, which the sweep sets, so ss_hot and ss_cold share one line.
+
+.. image:: gain_temperature.png
+
+7. Layout
+=========
+
+Both limiting cells are drawn from the kit's PCells by layout/limiting_cell.py
+and pass DRC and LVS in sign-off. The first pair is interleaved with dummies
+at the centre, the two halves are mirrored about the horizontal axis with
+each side's loads and triode PMOS side by side, and the tails fill the rows
+above and below the core. The input cell is 9,202 um2 and the second cell
+9,097 um2. The output stage, the control path and the bias are not drawn
+yet, and the sequencer's routed layout is the flow's and is not checked by
+LVS.
+
+.. image:: limiting_cell.png
+
+8. Model
+========
+
+model/anslim_channel.va is a Verilog-A model of the channel for OpenVAF.
+Each limiting cell is three stages of gain A0 and pole w0 whose feedback
+pair returns K / A0^2 of the third output to the first stage, so that its
+small-signal response is
+
+.. math::
+
+   H(s) = \frac{A_0^3}{(1 + s/\omega_0)^3 + K}
+
+Each stage limits at its swing, and the feedback pair at its own tail. A0,
+w0, K and the swing are cubic surfaces in vctrl and temperature. The output
+stage is a pair of transconductance gm and tail current into its load
+resistance and capacitance on each side, with the gate-drain charge of the
+pair fed forward, so it gives the right-half-plane zero of a CML stage.
+
+The model's parameters come from the model bench of sign-off at each corner.
+It runs the transistor blocks at 0, 27, 50, 75, 100 and 125 C, each at the
+control law's vctrl and at 30 mV and 60 mV either side of it, and once more
+with vctrl at its 27 C value. It fits each cell's response up to 5 GHz at
+every point, fits the surfaces over all points, compiles the model and runs
+it on the same grid, and prints the largest gain difference up to 5 GHz as
+model_gain. The cards of the CI run on commit 7a579e2 are committed in model/cards,
+one a corner, and ``make model-cards`` writes them again from a sign-off run.
+The model's gain is within 0.29 dB of the transistors up to 5 GHz at every
+corner, and within 0.23 dB at 10 MHz, as the following table of that run
+lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - vctrl at 27 C
+     - Error to 5 GHz
+     - Error at 10 MHz
+   * - tt
+     - 0.433 V
+     - 0.29 dB
+     - 0.23 dB
+   * - ss_hot
+     - 0.221 V
+     - 0.28 dB
+     - 0.23 dB
+   * - ss_cold
+     - 0.221 V
+     - 0.28 dB
+     - 0.23 dB
+   * - ff_cold
+     - 0.656 V
+     - 0.28 dB
+     - 0.12 dB
+
+The model has ports inp, inn, outp, outn, vctrl, squelch, vdd and vss, takes
+its temperature from the simulator, and needs the 150 fF load on its outputs
+as the macro does.
+
+Long PRBS15 eyes on the model (``make model-prbs``) are listed in the
+following table, with 50 mVpp through 50 ohm and vctrl at the control law of
+the corner. The model is fitted only up to 5 GHz, so the eye at the higher
+rates is an extrapolation of its three-pole cells.
+
+The eye opening is given as a share of the settled swing, and a negative
+opening is a closed eye. The runs are those of ``make model-prbs`` in the
+clone of commit 7a579e2 that made the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Rate
+     - tt
+     - ss_hot
+     - ss_cold
+   * - 5 Gb/s
+     - 99.8 %
+     - 99.9 %
+     - 99.8 %
+   * - 8 Gb/s
+     - 97.1 %
+     - 92.8 %
+     - 96.2 %
+   * - 10 Gb/s
+     - 91.7 %
+     - 79.5 %
+     - 89.0 %
+   * - 12 Gb/s
+     - 80.5 %
+     - 55.2 %
+     - 77.2 %
+   * - 14 Gb/s
+     - 67.2 %
+     - 27.7 %
+     - 54.1 %
+   * - 16 Gb/s
+     - 47.9 %
+     - closed (-2.7 %)
+     - 32.1 %
+   * - 18 Gb/s
+     - 19.7 %
+     - closed (-40.5 %)
+     - closed (-5.8 %)
+   * - 20 Gb/s
+     - closed (-11.3 %)
+     - closed (-79.8 %)
+     - closed (-38.5 %)
+
+The highest rate with an open eye is 18 Gb/s at tt, 14 Gb/s at ss_hot and
+16 Gb/s at ss_cold. At 5 Gb/s the model's eye opens 99.8 to 99.9 %, against
+99.9 to 100.2 % for the transistors with PRBS7 in section 4.

@@ -97,8 +97,11 @@ table, each with its worst figure over the corners where it runs.
 | sleep_current (stretch) | at most 5 uA | 4.76 uA | tt | | extracted cells |
 | vctrl_range, margin to the op-amp output range | at least 0 mV | 35.6 mV | ss, 0 C | 35.6 to 446 mV | schematic control path, extracted cells as gate load |
 | cell_stability, peaking of each cell | at most 1 dB | 0.22 dB | ff_cold, 125 C | 0 to 0.22 dB | extracted cells |
-| model_gain | at most 1 dB | not measured | | | model not written yet |
-| sequencer_bench, setup, hold, routing | 0 failures, no negative slack, 0 violations | not measured | | | bench and flow not written yet |
+| model_gain, model against transistors up to 5 GHz | at most 1 dB | 0.29 dB | tt | 0.28 to 0.29 dB | model, fitted to the extracted cells |
+| sequencer_bench | 0 failures | 0 | | | Icarus, RTL |
+| sequencer_setup, slow and fast | at least 0 ns | 6.98 ns | | | routed sequencer |
+| sequencer_hold, slow and fast | at least 0 ns | 0.099 ns | | | routed sequencer |
+| sequencer_routing | 0 violations | 0 | | | routed sequencer |
 | load_overdrive (review) | at least 0.05 V | 0.068 V | ff_cold, 125 C | 0.068 to 0.376 V | schematic control path |
 | feedback_k (review) | 0.35 to 0.95 | 0.84 | ff_cold, 125 C | 0.70 to 0.84 | extracted cells |
 | tail_headroom (review) | at least 0.1 V | 0.121 V | ss_hot | 0.121 to 0.372 V | extracted cells |
@@ -125,7 +128,30 @@ dB) and load_overdrive at ff, 1.08 V, 125 C (0.037 V), both from the load
 replica's supply dependence. They are listed in signoff/pending and described
 in doc/design_review.rst, section 6.
 
-The eye at the typical corner is shown below (`make eye-plot`).
+Long PRBS15 eyes on the model, with 50 mVpp through 50 ohm and vctrl at the
+corner's control law, are listed in the following table as the opening in
+percent of the settled swing (`make model-prbs`, run in the clone of commit
+7a579e2 that made the CI run of section 5). A negative opening is a closed
+eye. The model is fitted up to 5 GHz, so the figures above 10 Gb/s are an
+extrapolation of its three-pole cells, and the transistor eye is judged at
+5 Gb/s only.
+
+| Rate | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| 5 Gb/s | 99.8 % | 99.9 % | 99.8 % |
+| 8 Gb/s | 97.1 % | 92.8 % | 96.2 % |
+| 10 Gb/s | 91.7 % | 79.5 % | 89.0 % |
+| 12 Gb/s | 80.5 % | 55.2 % | 77.2 % |
+| 14 Gb/s | 67.2 % | 27.7 % | 54.1 % |
+| 16 Gb/s | 47.9 % | closed (-2.7 %) | 32.1 % |
+| 18 Gb/s | 19.7 % | closed (-40.5 %) | closed (-5.8 %) |
+| 20 Gb/s | closed (-11.3 %) | closed (-79.8 %) | closed (-38.5 %) |
+
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with
+its source, the sequence of the wake-up, the control law, the layout and the
+model, with its plots drawn from the records of the CI run of section 5. The
+eye at the typical corner is shown below.
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -150,7 +176,10 @@ to the locked limits in signoff/anslim.limits.toml. signoff/limiting_cell.toml
 checks the two drawn cells (DRC, LVS and capacitance extraction) and holds the
 extracted cells to the locked limits in signoff/limiting_cell.limits.toml. Its
 planted faults are a layout slip caught by LVS and a circuit slip caught by the
-cell bench. The last line of each run is its verdict, and only SIGNOFF PASS is
+cell bench. The channel's configuration plants two more, a load replica of the
+wrong length, which shifts the gain law that the model is fitted to and is
+caught by gain_drift, and a squelch released one count early, caught by the
+sequencer's bench. The last line of each run is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending.
 
@@ -164,11 +193,21 @@ netlists give the same bandwidth (3.555 GHz at ss_hot). With m the kit draws
 mismatch once for each device, as in the schematic, where Magic's per-finger
 netlist would draw it once for each finger and understate the offset.
 
+Three of the channel's benches are commands rather than decks. The model bench
+(scripts/model_bench.py) simulates the data path through sign-off's netlist at
+six temperatures and five values of vctrl about the control law, fits the
+Verilog-A model to the responses, compiles it with OpenVAF and prints the
+largest gain difference up to 5 GHz. The sequencer bench (tb/run.sh) runs the
+self-checking testbench and the reset test in Icarus. The flow bench
+(flow/run.sh) takes the sequencer through the kit's stock OpenROAD flow and
+times the routed design at the slow and fast libraries. The flow's own LVS
+target fails as installed and is left out.
+
 ## 4. Use
 
 Two commands do all the set-up on a fresh machine. The first runs the main job,
-the channel's eye at the typical corner, and prints its figure and redraws
-doc/eye_tt.png. The second passes the tests, which are the unit tests of the
+the channel's eye at the typical corner, and prints its figure and draws it in
+build/eye_tt.png. The second passes the tests, which are the unit tests of the
 measurement code and both sign-off runs, and then prints signoff/pending.
 
 ```
@@ -185,28 +224,34 @@ Other targets are listed in the following table.
 | `make layout` | both limiting cells as GDS in build/gds (never committed) |
 | `make extract` | Magic's netlists in build/extracted and the merged ones in build/merged |
 | `make layout-plot` | doc/limiting_cell.png from the drawn cell |
+| `make flow` | the sequencer through the OpenROAD flow in build/flow, about 2 minutes on 2 cores |
+| `make model-prbs` | PRBS15 eyes on the model at tt, ss_hot and ss_cold from 5 to 20 Gb/s, about 25 minutes on 3 cores |
+| `make model-cards` | model/cards from the model bench of a sign-off run (MODEL_RECORDS, MODEL_RUN) |
+| `make datasheet-plots` | the datasheet's plots and electrical table in doc from a sign-off run (DATASHEET_RUN, DATASHEET_NAME) |
 | `make ac` (and every bench name) | one bench at one corner, `CORNER=tt` by default, with the mismatch rows of that bench |
 | `make offset-split` | the offset at the output-stage input by device group, on the schematic, about 8 minutes on 2 cores |
 | `make crossed` | every short bench at the four crossed corners, about 30 minutes on 3 cores |
-| `make test` | unit tests of the measurement code and the finger merge |
+| `make test` | unit tests of the measurement code, the finger merge, the model fit, the sequencer runner and the datasheet generator |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 
 The machine must have ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-KLayout's Python module, Magic and netgen for `signoff`, and the IHP SG13G2 kit
-under PDK_ROOT. Python packages (gdstk among them) come from requirements.txt,
+OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout's
+Python module, Magic and netgen for `signoff`, and the IHP SG13G2 kit under
+PDK_ROOT. Python packages (gdstk among them) come from requirements.txt,
 and .ci/run installs them together with the Debian packages it uses.
 
 ## 5. Continuous integration
 
 .ci/run installs what it uses and calls `make check`. One timed run, on commit
-10b7935 in a fresh clone on this machine (8 cores) with an empty HOME, took
-14 min 42 s in all, of which `make check` took 874 s and the channel's
-sign-off 812 s of simulation. It ended in SIGNOFF OPEN for signoff/anslim.toml,
-with 18 of the 24 items of its spec check passed and the other six listed in
-signoff/pending, and in SIGNOFF PASS for signoff/limiting_cell.toml, both
-faults caught. The figures of section 2 come from that run. Earlier runs on
-commits 4750beb and 8f95b6a gave the same figures in 17 min 4 s and 14 min 46 s. The eye plot was redrawn
-with `make eye-plot` on the same circuits and drawn cells.
+7a579e2 in a fresh clone on this machine (8 cores) with an empty HOME, took
+17 min 18 s in all, of which `make check` took 1030 s and the channel's spec
+check 938 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 23 of the
+24 items of its spec check passed and stage_offset, the one left, listed in
+signoff/pending, both of its faults caught. signoff/limiting_cell.toml ended in
+SIGNOFF PASS, both of its faults caught. The figures of section 2, the
+datasheet's plots and table, and the model cards in model/cards come from
+that run. The earlier run on commit 10b7935, before the model, the
+sequencer's bench and the flow, gave the same circuit figures in 14 min 42 s.
 
 ## 6. Tree
 
@@ -218,8 +263,11 @@ table.
 | circuits | one SPICE subcircuit a block, and the parents temp_control and anslim |
 | benches | plain ngspice decks, one a row group, and the d_cosim chain |
 | rtl | the wake-up sequencer and its d_cosim wrapper |
+| tb | the sequencer's self-checking testbench, reset test and runner |
+| flow | the sequencer's OpenROAD configuration, constraints and run script |
+| model | the Verilog-A model, its decks, and its cards for each corner (generated) |
 | layout | the gdstk script of both limiting cells, its picture and Magic's extraction set-up |
-| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, offset split |
+| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, offset split, model fit and bench, model PRBS eyes, datasheet plots |
 | tests | unit tests; tests/cases, tests/fixtures and tests/faults |
 | signoff | both configurations, the locked limits copies, pending, and the crossed-corner configuration |
-| doc | design review, design failures, the eye plot and the layout picture |
+| doc | datasheet with its plots and generated table, design review, design failures, the layout picture |
