@@ -258,7 +258,7 @@ each side's loads and triode PMOS side by side, and the tails fill the rows
 above and below the core. The input cell is 9,202 um2 and the second cell
 9,097 um2. The output stage, the control path and the bias are not drawn
 yet, and the sequencer's routed layout is the flow's and is not checked by
-LVS.
+LVS. The second cell is shown below.
 
 .. image:: limiting_cell.png
 

@@ -2,7 +2,7 @@
 # layout.mk               drawn limiting cells, extraction and picture
 # ============================================================================
 LAYOUT_CELLS := limiting_cell limiting_cell_input
-LAYOUT_PNG   := doc/limiting_cell.png
+LAYOUT_PNG   := build/limiting_cell.png
 
 .PHONY: layout extract layout-plot
 

@@ -155,10 +155,11 @@ eye at the typical corner is shown below.
 
 ![eye at tt](doc/eye_tt.png)
 
-The drawn limiting cell is shown below (`make layout-plot`). The first pair
+The drawn second cell is shown below, from the CI run of section 5. The first pair
 is interleaved with dummies at the centre, the two halves are mirrored about
 the horizontal axis with each side's loads and triode PMOS side by side, and
-the tails fill the rows above and below the core. Each cell is 9,100 um2.
+the tails fill the rows above and below the core. The input cell is 9,202 um2
+and the second cell 9,097 um2.
 
 ![limiting cell layout](doc/limiting_cell.png)
 
@@ -223,7 +224,7 @@ Other targets are listed in the following table.
 | `make rtl` | Icarus image of the sequencer for d_cosim |
 | `make layout` | both limiting cells as GDS in build/gds (never committed) |
 | `make extract` | Magic's netlists in build/extracted and the merged ones in build/merged |
-| `make layout-plot` | doc/limiting_cell.png from the drawn cell |
+| `make layout-plot` | build/limiting_cell.png from the drawn cell |
 | `make flow` | the sequencer through the OpenROAD flow in build/flow, about 2 minutes on 2 cores |
 | `make model-prbs` | PRBS15 eyes on the model at tt, ss_hot and ss_cold from 5 to 20 Gb/s, about 25 minutes on 3 cores |
 | `make model-cards` | model/cards from the model bench of a sign-off run (MODEL_RECORDS, MODEL_RUN) |
