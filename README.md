@@ -155,11 +155,11 @@ eye at the typical corner is shown below.
 
 ![eye at tt](doc/eye_tt.png)
 
-The drawn second cell is shown below, from the CI run of section 5. The first pair
-is interleaved with dummies at the centre, the two halves are mirrored about
-the horizontal axis with each side's loads and triode PMOS side by side, and
-the tails fill the rows above and below the core. The input cell is 9,202 um2
-and the second cell 9,097 um2.
+The drawn second cell is shown below, from the CI run of section 5. The first
+pair is interleaved with dummies at the centre, the two halves are mirrored
+about the horizontal axis with each side's loads and triode PMOS side by side,
+and the tails fill the rows above and below the core. The input cell is 9,202
+um2 and the second cell 9,097 um2.
 
 ![limiting cell layout](doc/limiting_cell.png)
 
