@@ -9,10 +9,10 @@ anslim is an inductorless limiting pre-driver channel for the Mach-Zehnder
 modulator driver of a silicon-photonics transmitter. It takes DC-coupled
 differential data from a 50 ohm source, amplifies and limits it by more than
 24 dB over at least 3 GHz, and drives the modulator driver's input, which is
-150 fF on each side. Its gain stays within 1.5 dB from 0 C to 125 C at every
-process and supply corner, so the data path needs no calibration as the die
-warms. The macro is built from sg13_lv devices, rppd resistors and cap_cmim
-capacitors on one 1.2 V supply.
+150 fF on each side. Its gain stays within 1.5 dB from 0 C to 125 C at the
+process and supply of every sign-off corner, so the data path needs no
+calibration as the die warms. The macro is built from sg13_lv devices, rppd
+resistors and cap_cmim capacitors on one 1.2 V supply.
 
 Two limiting cells and a CML output stage carry the data. Each cell holds
 three common-source differential stages with an active feedback
@@ -24,7 +24,8 @@ load resistance and the feedback current grow and the gain stays flat. vctrl
 comes from a PTAT sensor and a two-stage Miller op-amp wired as a summing
 amplifier, referenced to a replica of the load PMOS. A synthesised
 SystemVerilog sequencer on a 100 MHz clock wakes the channel from power-down
-and releases the output squelch once every block has settled.
+and releases the output squelch after a fixed count that covers the blocks'
+settling.
 
 The block diagram is shown below.
 
@@ -150,14 +151,14 @@ corners of sign-off combine them as section 4 lists.
 =============================
 
 The characteristics below are those of the sign-off in the CI run on commit
-7a579e2, which also drew every plot of this datasheet, at four corners: tt (1.20 V, 27 C), ss_hot (1.08 V,
-125 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the worst-case
-passives at the slow corners and the best-case ones at the fast corner. Both
-limiting cells are simulated from their extracted layout, and the output
-stage, the control path and the bias from their schematics with the kit's
-junction areas and estimated wire loads. Rows over mismatch run 30
-fixed-seed samples. Each row gives its limit, its worst figure with the
-corner where it was found, and where the figure comes from.
+7a579e2, which also drew every plot of this datasheet, at four corners: tt
+(1.20 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, 0 C) and ff_cold
+(1.32 V, 0 C), with the worst-case passives at the slow corners and the best-
+case ones at the fast corner. Both limiting cells are simulated from their
+extracted layout, and the output stage, the control path and the bias from
+their schematics with the kit's junction areas and estimated wire loads. Rows
+over mismatch run 30 fixed-seed samples. Each row gives its limit, its worst
+figure with the corner where it was found, and where the figure comes from.
 
 .. include:: electrical.rst
 
@@ -179,6 +180,15 @@ sigma at the output-stage input misses the project's own 110 mV row, as
 signoff/pending records, while every mismatch row of the specification holds
 in all 30 samples.
 
+The crossed corners (ss at 1.32 V and 0 C, ff at 1.08 V and 125 C, each with
+both sets of passives) were run once outside CI with ``make crossed`` on the
+same circuits and drawn cells, as the design review records in its section 6.
+There the gain drifts 2.09 dB at ss, 1.32 V with worst-case passives, against
+the 1.5 dB of gain_drift, and the load overdrive falls to 0.037 V at ff, 1.08
+V, 125 C with best-case passives, against 0.05 V. Both come from the load
+replica's sink, whose current follows the supply, and both are listed in
+signoff/pending.
+
 5. Power-down and wake-up
 =========================
 
@@ -199,7 +209,7 @@ that asserts en_bias.
      - Block
    * - 0
      - en_bias high
-     - Reference copies settle in about 20 ns
+     - Reference copies settle
    * - 2
      - en_sensor high
      - PTAT sensor settles
@@ -284,13 +294,13 @@ The model's parameters come from the model bench of sign-off at each corner.
 It runs the transistor blocks at 0, 27, 50, 75, 100 and 125 C, each at the
 control law's vctrl and at 30 mV and 60 mV either side of it, and once more
 with vctrl at its 27 C value. It fits each cell's response up to 5 GHz at
-every point, fits the surfaces over all points, compiles the model and runs
-it on the same grid, and prints the largest gain difference up to 5 GHz as
-model_gain. The cards of the CI run on commit 7a579e2 are committed in model/cards,
-one a corner, and ``make model-cards`` writes them again from a sign-off run.
-The model's gain is within 0.29 dB of the transistors up to 5 GHz at every
-corner, and within 0.23 dB at 10 MHz, as the following table of that run
-lists.
+every point, fits the surfaces over all points, compiles the model and runs it
+on the same grid, and prints the largest gain difference up to 5 GHz as
+model_gain. The cards of the CI run on commit 7a579e2 are committed in
+model/cards, one a corner, and ``make model-cards`` writes them again from a
+sign-off run. The model's gain is within 0.29 dB of the transistors up to 5
+GHz at every corner, and within 0.23 dB at 10 MHz, as the following table of
+that run lists.
 
 .. list-table::
    :header-rows: 1
