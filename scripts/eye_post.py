@@ -31,14 +31,23 @@ class EyeError(Exception):
     pass
 
 
-def prbs7(length):
-    """x^7 + x^6 + 1, as 0/1 bits, from the all-ones state."""
-    state, bits = [1] * 7, []
-    for _ in range(length):
-        new = state[5] ^ state[6]
-        bits.append(state[6])
-        state = [new] + state[:6]
+# Feedback taps of x^n + x^m + 1, counted from zero
+TAPS = {7: (6, 5), 15: (14, 13), 23: (22, 17), 31: (30, 27)}
+
+
+def prbs(order):
+    """One period of a PRBS, as 0/1 bits, from the all-ones state."""
+    first, second = TAPS[order]
+    state, bits = [1] * order, []
+    for _ in range(2 ** order - 1):
+        bits.append(state[-1])
+        state = [state[first] ^ state[second]] + state[:-1]
     return numpy.array(bits)
+
+
+def prbs7(length):
+    """x^7 + x^6 + 1, repeated to length bits."""
+    return numpy.resize(prbs(7), length)
 
 
 def read_record(path):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from scripts.model_fit import COLUMNS, FitError, Point, fit_channel, gain_error_db, model_card, read_record
+from scripts.ngspice import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,7 +31,6 @@ CLOAD        = 150e-15
 SWEEP        = "ac dec 20 10meg 10g"
 MODEL_NAME   = "anslim_fit"
 PARENTS      = ("circuits/temp_control.sp", "circuits/anslim.sp")
-KIT_OSDI     = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 LOG_FAILURES = re.compile(r"^\s*(error|.*aborted|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -41,14 +41,6 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
-def spiceinit(extra=()):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set ngbehavior=hsa", "set num_threads=1"]
-    lines += [f"osdi {osdi / name}.osdi" for name in KIT_OSDI]
-    lines += [f"osdi {path}" for path in extra]
-    return "\n".join(lines) + "\n"
-
-
 def run_deck(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

@@ -2,7 +2,6 @@
 # model_prbs.py           long PRBS eyes on the fitted channel model
 # ============================================================================
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,10 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts.model_bench import ROOT, BenchError, fill, spiceinit
+from scripts.eye_post import EyeError, prbs, read_record
+from scripts.model_bench import ROOT, BenchError, fill, run_deck
+from scripts.ngspice import spiceinit
 
 CONFIG      = "signoff/anslim.toml"
-CORNERS     = {"tt": 27, "ss_hot": 125, "ss_cold": 0}
+# temperature and supply of each locked corner that the eyes run at
+CORNERS     = {"tt": (27, 1.2), "ss_hot": (125, 1.08), "ss_cold": (0, 1.08)}
 RATES       = (5e9, 8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9)
 ORDER       = 15
 AMPLITUDE   = 0.025
@@ -23,36 +25,9 @@ SKIP_BITS   = 64
 MAX_LAG     = 32
 
 
-class EyeError(Exception):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Pattern
-# ----------------------------------------------------------------------------
-def prbs(order=ORDER):
-    """x^15 + x^14 + 1 (or x^7 + x^6 + 1 for order 7), from the all-ones state."""
-    taps = {7: (6, 5), 15: (14, 13), 23: (22, 17), 31: (30, 27)}[order]
-    state, bits = [1] * order, []
-    for _ in range(2 ** order - 1):
-        bits.append(state[-1])
-        state = [state[taps[0]] ^ state[taps[1]]] + state[:-1]
-    return np.array(bits)
-
-
 # ----------------------------------------------------------------------------
 # Eye
 # ----------------------------------------------------------------------------
-def read_eye(path):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise EyeError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise EyeError(f"{path}: expected time and volts")
-    return data[:, 0], data[:, 1]
-
-
 def measure(time, volts, bits, rate):
     """Vertical opening in percent of the settled swing, with the lag in bits."""
     interval = 1 / rate
@@ -101,7 +76,8 @@ def law_vctrl(record, temp):
     return float(np.interp(temp, rows[:, 0], rows[:, 1]))
 
 
-def eye(record, corner, rate, vdd, out, bits):
+def eye(record, corner, rate, out, bits):
+    temp, vdd = CORNERS[corner]
     folder = out / corner / f"{rate / 1e9:g}g"
     folder.mkdir(parents=True, exist_ok=True)
     osdi = (record / "anslim_channel.osdi").resolve()
@@ -109,18 +85,14 @@ def eye(record, corner, rate, vdd, out, bits):
     (folder / "model.inc").write_text((record / "model.inc").read_text())
     vcm = vdd - 0.2
     period = 1 / rate
-    deck = fill("model/prbs.sp", CARD="model.inc", TEMP=CORNERS[corner], VDD=vdd,
-                VCTRL=f"{law_vctrl(record, CORNERS[corner]):.6f}",
+    deck = fill("model/prbs.sp", CARD="model.inc", TEMP=temp, VDD=vdd,
+                VCTRL=f"{law_vctrl(record, temp):.6f}",
                 HALF=f"{period / 2:.6g}", HIGH=f"{period / 2 - 5e-12:.6g}", PERIOD=f"{period:.6g}",
                 LOW=f"{vcm - AMPLITUDE / 2:.6g}", HIGH_LEVEL=f"{vcm + AMPLITUDE / 2:.6g}", VCM=f"{vcm:.6g}",
                 EDGE=f"{EDGE_SHARE * period:.6g}",
                 STEP=f"{period / 16:.6g}", STOP=f"{(len(bits) + MAX_LAG) * period:.6g}")
-    (folder / "prbs.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "prbs.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "prbs.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise BenchError(f"{folder}/prbs.log: ngspice failed")
-    time, volts = read_eye(folder / "eye.dat")
+    run_deck(folder, "prbs", deck)
+    time, volts = read_record(folder / "eye.dat")
     (folder / "eye.dat").unlink()
     return measure(time, volts, bits, rate)
 
@@ -134,7 +106,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     bits = prbs(args.order)
-    vdd = {"tt": 1.2, "ss_hot": 1.08, "ss_cold": 1.08}
 
     lines = [f"PRBS{args.order}, {2 * AMPLITUDE * 1e3:g} mVpp through 50 ohm, vctrl at the control law",
              "corner rate_gbps opening_pct opening_mv swing_mv"]
@@ -148,7 +119,7 @@ def main(argv=None):
             failed = True
             continue
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            jobs = {rate: pool.submit(eye, record, corner, rate, vdd[corner], out, bits) for rate in RATES}
+            jobs = {rate: pool.submit(eye, record, corner, rate, out, bits) for rate in RATES}
             for rate, job in jobs.items():
                 try:
                     percent, opening, swing, _ = job.result()

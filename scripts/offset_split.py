@@ -4,7 +4,6 @@
 import argparse
 import fnmatch
 import math
-import os
 import re
 import shutil
 import statistics
@@ -14,6 +13,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from scripts.ngspice import spiceinit
 
 # ----------------------------------------------------------------------------
 # Device groups
@@ -378,13 +379,6 @@ def run_all(root, out, runs, samples, cores):
         return {label: future.result() for label, future in futures.items()}
     finally:
         pool.shutdown(cancel_futures=True)
-
-
-def spiceinit():
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set ngbehavior=hsa", "set num_threads=1"]
-    lines += [f"osdi {osdi / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    return "\n".join(lines) + "\n"
 
 
 def nominal_gain(root, out):
