@@ -231,14 +231,14 @@ below.
 .. image:: wakeup.png
 
 The sequencer is checked by a self-checking Icarus testbench (tb/) around a
-behavioural model of the blocks it wakes, and by a reset test that counts
-any unknown output as a failure. Both ended with no failure. It is placed and
+behavioural model of the blocks it wakes, and by a reset test that counts any
+unknown output as a failure. Both ended with no failure. It is placed and
 routed by the kit's stock OpenROAD flow (flow/) at 100 MHz with a 5 % derate,
-timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. The
-worst setup slack is 6.98 ns, the worst hold slack 0.099 ns at the fast
-library, and the router leaves no violation. The flow's own LVS
-target fails as installed and is not run, so the sequencer's layout is not
-checked against its netlist.
+timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the
+CI run on commit 7a579e2 the worst setup slack is 6.98 ns, the worst hold
+slack 0.099 ns at the fast library, and the router leaves no violation. The
+flow's own LVS target fails as installed and is not run, so the sequencer's
+layout is not checked against its netlist.
 
 6. Control law
 ==============
@@ -252,9 +252,10 @@ threshold corner. vctrl against temperature at each corner is shown below.
 
 The gain against temperature at each corner is shown below, with the law
 working and with vctrl held at its 27 C value, from the model bench's
-transistor runs. Without the law the channel loses 6 to 7 dB from 0 C to
-125 C, and with it 0.6 to 0.9 dB. The slow corners differ only in
-temperature, which the sweep sets, so ss_hot and ss_cold share one line.
+transistor runs in the CI run on commit 7a579e2. Without the law the channel
+loses 6 to 7 dB from 0 C to 125 C, and with it 0.6 to 0.9 dB. The slow corners
+differ only in temperature, which the sweep sets, so ss_hot and ss_cold share
+one line.
 
 .. image:: gain_temperature.png
 
@@ -263,12 +264,12 @@ temperature, which the sweep sets, so ss_hot and ss_cold share one line.
 
 Both limiting cells are drawn from the kit's PCells by layout/limiting_cell.py
 and pass DRC and LVS in sign-off. The first pair is interleaved with dummies
-at the centre, the two halves are mirrored about the horizontal axis with
-each side's loads and triode PMOS side by side, and the tails fill the rows
-above and below the core. The input cell is 9,202 um2 and the second cell
-9,097 um2. The output stage, the control path and the bias are not drawn
-yet, and the sequencer's routed layout is the flow's and is not checked by
-LVS. The second cell is shown below.
+at the centre, the two halves are mirrored about the horizontal axis with each
+side's loads and triode PMOS side by side, and the tails fill the rows above
+and below the core. The input cell is 9,202 um2 and the second cell 9,097 um2
+(CI run on commit 7a579e2). The output stage, the control path and the bias
+are not drawn yet, and the sequencer's routed layout is the flow's and is not
+checked by LVS. The second cell is shown below.
 
 .. image:: limiting_cell.png
 

@@ -146,6 +146,12 @@ The following failures were met in the mixed-signal benches.
        the data edges set the time step over the whole 700 ns.
      - xtrtol=7, and the data as a 300-period burst around the active
        window. The run takes about 2 minutes with the same figures.
+   * - Detailed routing of the sequencer held a Metal3 spacing error until
+       about its twentieth iteration and took 3 min 58 s (make flow).
+     - With the platform's core margin of 17.5 um the supply ring lies 1 um
+       from the die edge, beside the clk pin.
+     - CORE_MARGIN = 21 um. The router ends clean by its third iteration, in
+       22 s.
 
 5. Offset, mismatch and the drawn cells
 =======================================
