@@ -252,7 +252,8 @@ signoff/pending, both of its faults caught. signoff/limiting_cell.toml ended in
 SIGNOFF PASS, both of its faults caught. The figures of section 2, the
 datasheet's plots and table, and the model cards in model/cards come from
 that run. A second run, on commit 6c72888 with the datasheet in place, gave
-the same sign-off table in 19 min 34 s (make check 1165 s). The earlier run on
+the same sign-off table in 19 min 34 s (make check 1165 s), and so did the
+last, on commit f67057d, in 18 min 44 s (make check 1115 s). The earlier run on
 commit 10b7935, before the model, the sequencer's bench and the flow, gave the
 same circuit figures in 14 min 42 s.
 
