@@ -82,9 +82,10 @@ LAYER = {
     "activ": (1, 0),   "poly": (5, 0),   "cont": (6, 0),   "m1": (8, 0),
     "psd":   (14, 0),  "nwell": (31, 0), "via1": (19, 0),  "m2": (10, 0),
     "via2":  (29, 0),  "m3": (30, 0),    "via3": (49, 0),  "m4": (50, 0),
+    "via4":  (66, 0),  "m5": (67, 0),    "topvia1": (125, 0), "topmetal1": (126, 0),
     "body":  (128, 0),
 }
-METALS = ["m1", "m2", "m3", "m4"]
+METALS = ["m1", "m2", "m3", "m4", "m5"]
 PIN = 2
 TEXT = 25
 
@@ -95,6 +96,8 @@ STACK_PAD   = 0.39     # lone pad between two cuts, for the minimum area
 CONTACT     = 0.16
 WIRE        = 0.3      # signal wires on metal2 to metal4
 STRAP       = 0.4      # source and drain straps
+WIDE_STRAP  = 0.8      # straps that carry a tail current
+RISER       = 1.2      # tail risers on metal4
 SPINE       = 0.6      # supply and bias spines on metal3
 TIE         = 0.6      # substrate tie strips
 WELL_TIE    = 1.0      # n-well tie strips, for the buried-layer width
@@ -104,6 +107,11 @@ BAR_FAR     = 0.72
 HEAD        = 0.61     # rppd body to the edge of its implant, either end
 RES_PITCH   = 1.4      # resistor segments side by side, salicide block space included
 TAIL_GAP    = 0.9      # pair edge to its tail riser
+CUT_PITCH   = 0.48     # cuts of a strap's via row
+CLEARANCE   = 0.3      # strap segment to a wire of another net
+TOP_CUT     = 0.42     # topvia1, its space and its topmetal1 enclosure
+VDD_TRUNK   = 4.0      # metal5 vdd trunk on the right edge
+VSS_TRUNK   = 5.0      # topmetal1 vss trunk on the left edge
 LINK_GAP    = 1.0      # riser to the next link
 
 
@@ -208,6 +216,19 @@ class Frame:
         for level in range(first, last + 1):
             self.square(METALS[level], x, y, PAD if level in (first, last) else STACK_PAD)
 
+    def via_array(self, x, y, low, high, columns=2, rows=2):
+        pitch = CUT + 0.22
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last):
+            for column in range(columns):
+                for row in range(rows):
+                    self.square(f"via{level + 1}", x + (column - (columns - 1) / 2) * pitch,
+                                y + (row - (rows - 1) / 2) * pitch, CUT)
+        half_x = ((columns - 1) * pitch + CUT) / 2 + 0.06
+        half_y = ((rows - 1) * pitch + CUT) / 2 + 0.06
+        for level in range(first, last + 1):
+            self.rect(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
+
     def label(self, layer, x, y, text):
         self.square(layer, x, y, 0.2)
         self.rect(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1, datatype=PIN)
@@ -246,13 +267,13 @@ class Placed:
         frame.rect("m1", low, middle - 0.13, high, middle + 0.13)
         return middle
 
-    def strap(self, stripes, y, reach=()):
+    def strap(self, stripes, y, reach=(), width=STRAP):
         xs = [self.stripes[index] for index in stripes]
         for x in xs:
             self.frame.rect("m1", x - 0.105, y - PAD / 2, x + 0.105, y + PAD / 2)
             self.frame.square("via1", x, y, CUT)
         ends = xs + list(reach)
-        self.frame.rect("m2", min(ends) - 0.2, y - STRAP / 2, max(ends) + 0.2, y + STRAP / 2)
+        self.frame.rect("m2", min(ends) - 0.2, y - width / 2, max(ends) + 0.2, y + width / 2)
 
     def extend(self, stripes, y):
         edge = self.top if y > self.top else self.y
@@ -374,10 +395,14 @@ def draw_first_pair(top, parts, at):
 
     # straps
     at.n1 = at.first_height / 2 - max(0.6, 0.15 * at.first_height)
-    pair.strap([0, last + 1] + list(range(1, last + 1, 2)), 0.0, reach=[at.tail[1]])
+    sources = [0, last + 1] + list(range(1, last + 1, 2))
+    pair.strap(sources, 0.0, reach=[at.tail[1]], width=WIDE_STRAP)
+    xs = [pair.stripes[index] for index in sources]
+    frame.rect("m3", min(xs) - 0.2, -WIDE_STRAP / 2, at.tail[1] + 0.5, WIDE_STRAP / 2)
+    cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 0.6)], 0.0)
     pair.strap(drains["B"], at.n1, reach=[at.join])
     pair.strap(drains["A"], -at.n1, reach=[at.join])
-    frame.via(at.tail[1], 0.0, "m2", "m4")
+    frame.via_array(at.tail[1], 0.0, "m2", "m4")
 
     # inputs from the left edge
     for owner, side, name in (("B", +1, "inn"), ("A", -1, "inp")):
@@ -413,14 +438,11 @@ def draw_half(top, parts, at, side):
     low, high = feedback.straps()
     frame.vwire("m2", at.join, at.n1, high)
     feedback.strap(feedback.drains(), high, reach=[at.join, at.link[2]])
-    feedback.strap(feedback.sources(), low)
+    feedback.strap(feedback.sources(), low, width=WIDE_STRAP)
     y_gate = feedback.gate_bar(feedback.all_gates(), -1, reach=at.feedback_drop)
     frame.via(at.feedback_drop, y_gate, "m1", "m3")
     frame.vwire("m3", at.feedback_drop, y_gate, at.feedback)
-    middle = centre((feedback.x, feedback.right))
-    frame.via(middle, low, "m2", "m3")
-    frame.vwire("m3", middle, low, 0.0)
-    frame.hwire("m3", middle, at.tail["f"], 0.0)
+    tail_link(frame, feedback, low, at.tail["f"])
 
     # second and third stages
     node = {1: at.n1}
@@ -432,11 +454,8 @@ def draw_half(top, parts, at, side):
         frame.via(at.link[stage], y_gate, "m1", "m2")
         frame.vwire("m2", at.link[stage], y_gate, link)
         pair.strap(pair.drains(), high, reach=[at.link[3] if stage == 2 else at.out])
-        pair.strap(pair.sources(), low)
-        middle = centre((pair.x, pair.right))
-        frame.via(middle, low, "m2", "m3")
-        frame.vwire("m3", middle, low, 0.0)
-        frame.hwire("m3", middle, at.tail[stage], 0.0)
+        pair.strap(pair.sources(), low, width=WIDE_STRAP)
+        tail_link(frame, pair, low, at.tail[stage])
         node[stage] = link = high
     frame.label("m2", at.out, node[3], "outp" if side > 0 else "outn")
 
@@ -447,6 +466,17 @@ def draw_half(top, parts, at, side):
     frame.place(tie("ntap1", at.vdd + 0.3 - at.start, WELL_TIE), at.start, at.ntap)
     frame.rect("m1", at.start, at.ntap + 0.3, at.vdd + 0.3, at.ntap + 0.7)
     frame.via(at.vdd, at.ntap + 0.5, "m1", "m3")
+
+
+# The source strap of each half runs down to the axis on a metal3 plate,
+# since any wire between a half and the node that both halves share would
+# degenerate that half alone.
+def tail_link(frame, device, low, tail):
+    xs = [device.stripes[index] for index in device.sources()]
+    left, right = min(xs) - 0.2, max(xs) + 0.2
+    cut_row(frame, "via2", [(left, right)], low)
+    frame.rect("m3", left, 0.0, right, low + WIDE_STRAP / 2)
+    frame.rect("m3", left, 0.0, tail + 0.5, WIDE_STRAP / 2)
 
 
 def draw_loads(frame, loads, at, stage, node):
@@ -529,7 +559,7 @@ def sink_rows(at):
 def draw_sinks(top, at):
     risers = {"XMT1": at.tail[1], "XMT2": at.tail[2], "XMT3": at.tail[3], "XMTF": at.tail["f"]}
     middles, sinks = {}, {}
-    at.bank_end = {}
+    at.bank_end, at.strips = {}, {}
     rows = sink_rows(at)
     for side in (1, -1):
         frame = Frame(top, flip=side)
@@ -544,9 +574,9 @@ def draw_sinks(top, at):
             for (key, _, _), device in zip(row, placed):
                 device.extend(device.sources(), strip + 0.3)
                 reach = [risers[key]] if key in risers else []
-                device.strap(device.drains(), device.middle, reach=reach)
+                device.strap(device.drains(), device.middle, reach=reach, width=WIDE_STRAP)
                 if key in risers:
-                    frame.via(risers[key], device.middle, "m2", "m4")
+                    frame.via_array(risers[key], device.middle, "m2", "m4")
                 middles.setdefault(key, []).append(side * device.middle)
                 sinks[key] = device
             strips.append(strip)
@@ -557,16 +587,16 @@ def draw_sinks(top, at):
             frame.via(at.vss, strip + 0.3, "m1", "m3")
             frame.via(at.ring + TIE / 2, strip + 0.3, "m1", "m3")
         at.bank_end[side] = y
+        at.strips[side] = strips
 
     # risers from the axis to the tail rows
     frame = Frame(top)
     for key, x in risers.items():
-        frame.vwire("m4", x, min(middles[key] + [0.0]), max(middles[key] + [0.0]))
+        frame.vwire("m4", x, min(middles[key] + [0.0]), max(middles[key] + [0.0]), RISER)
         if key != "XMT1":
-            frame.via(x, 0.0, "m3", "m4")
+            frame.via_array(x, 0.0, "m3", "m4")
     frame.vwire("m4", at.vctrl, -at.vctrl_y, at.vctrl_y)
     frame.vwire("m3", at.vdd, -at.ntap - 0.5, at.ntap + 0.5, SPINE)
-    frame.label("m3", at.vdd, at.ntap + 0.5, "vdd")
     return sinks
 
 
@@ -665,9 +695,109 @@ def draw_ring(top, at, y_top):
     frame.vwire("m3", at.vss, y_bottom + 0.3, y_top - 0.3, SPINE)
     frame.vwire("m3", at.ring + TIE / 2, y_bottom + 0.3, at.bank_end[1] - 0.3, SPINE)
     frame.vwire("m3", at.vbn, y_bottom + 1.0, at.bank_end[1] - 1.0, 0.4)
-    frame.label("m3", at.vss, 0.0, "vss")
     frame.label("m3", at.vbn, 0.0, "vbn")
     frame.label("m4", at.vctrl, 0.0, "vctrl")
+
+
+
+# ----------------------------------------------------------------------------
+# Supply and ground straps
+# ----------------------------------------------------------------------------
+# Each load-top row and each tie strip gets metal2 to metal4 over its metal1,
+# broken only where a wire of another net crosses, and a row of cuts wherever
+# two of them overlap. Metal5 then carries vdd along the load tops and vss
+# along the tail rows, so no cell current runs far on a thin layer. The
+# straps are drawn last, around what the rest of the cell has placed.
+def crossings(cell, layer, y0, y1):
+    number, kind = LAYER[layer]
+    spans = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == (number, kind):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            if bottom < y1 + CLEARANCE and top > y0 - CLEARANCE:
+                spans.append((left - CLEARANCE, right + CLEARANCE))
+    return spans
+
+
+def free_spans(x0, x1, blocked, shortest=0.8):
+    spans, start = [], x0
+    for left, right in sorted(blocked):
+        if right <= start:
+            continue
+        if left >= x1:
+            break
+        if left - start >= shortest:
+            spans.append((start, left))
+        start = max(start, right)
+    if x1 - start >= shortest:
+        spans.append((start, x1))
+    return spans
+
+
+def overlaps(lower, upper):
+    return [(max(a, c), min(b, d)) for a, b in lower for c, d in upper if min(b, d) - max(a, c) > 2 * PAD]
+
+
+def cut_row(frame, layer, spans, y):
+    for left, right in spans:
+        count = int((right - left - 2 * PAD) / CUT_PITCH) + 1
+        start = centre((left, right)) - (count - 1) * CUT_PITCH / 2
+        for index in range(count):
+            frame.square(layer, snap(start + index * CUT_PITCH), y, CUT)
+
+
+def strap(top, side, x0, x1, y):
+    """Metal2 to metal5 over a metal1 strip centred on y, from x0 to x1,
+    in the frame of one half. Returns the metal4 spans."""
+    frame = Frame(top, flip=side)
+    low, high = sorted((side * (y - 0.25), side * (y + 0.25)))
+    spans = {"m1": [(x0, x1)]}
+    for metal in ("m2", "m3", "m4"):
+        spans[metal] = free_spans(x0, x1, crossings(top, metal, low, high))
+    for metal in ("m2", "m3", "m4"):
+        for left, right in spans[metal]:
+            frame.rect(metal, left, y - 0.25, right, y + 0.25)
+    for index, (lower, upper) in enumerate(zip(("m1", "m2", "m3"), ("m2", "m3", "m4"))):
+        cut_row(frame, f"via{index + 1}", overlaps(spans[lower], spans[upper]), y)
+    cut_row(frame, "via4", overlaps(spans["m4"], spans["m4"]), y)
+    return spans["m4"]
+
+
+def top_cuts(frame, x0, x1, y0, y1):
+    """Topvia1 array under topmetal1 over x0..x1 and metal5 over y0..y1."""
+    pitch = 2 * TOP_CUT
+    columns = int((x1 - x0 - 3 * TOP_CUT) / pitch) + 1
+    rows = int((y1 - y0 - 0.2 - TOP_CUT) / pitch) + 1
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + 1.5 * TOP_CUT + column * pitch
+            y = centre((y0, y1)) + (row - (rows - 1) / 2) * pitch
+            frame.square("topvia1", snap(x), snap(y), TOP_CUT)
+
+
+def draw_supply(top, at):
+    right = at.ring + TIE
+    for side in (1, -1):
+        frame = Frame(top, flip=side)
+
+        # vdd along the load tops, then down the trunk to the axis
+        strap(top, side, at.start, at.vdd + 0.3, at.ntap + 0.5)
+        frame.rect("m5", at.start, at.pmos - 1.0, at.vdd + VDD_TRUNK / 2 - 0.5, at.ntap + 0.9)
+
+        # vss along every tie strip of the tail bank
+        for strip in at.strips[side]:
+            strap(top, side, 0.0, right, strip + 0.3)
+            frame.rect("m5", 0.0, strip - 0.4, right, strip + TIE + 2.4)
+            top_cuts(frame, 0.0, VSS_TRUNK, strip - 0.4, strip + TIE + 2.4)
+
+    # trunks and pins on the axis
+    frame = Frame(top)
+    x_trunk = at.vdd + VDD_TRUNK / 2 - 0.5
+    frame.rect("m5", x_trunk - VDD_TRUNK, -at.ntap - 0.9, x_trunk, at.ntap + 0.9)
+    frame.label("m5", x_trunk - VDD_TRUNK / 2, 0.0, "vdd")
+    bottom, high = -at.strips[-1][-1] - TIE - 2.4 - TOP_CUT, at.strips[1][-1] + TIE + 2.4 + TOP_CUT
+    frame.rect("topmetal1", 0.0, bottom, VSS_TRUNK, high)
+    frame.label("topmetal1", VSS_TRUNK / 2, 0.0, "vss")
 
 
 def build(name):
@@ -679,6 +809,7 @@ def build(name):
         draw_half(top, parts, at, side)
     sinks = draw_sinks(top, at)
     draw_ring(top, at, draw_adaptive(top, at, sinks))
+    draw_supply(top, at)
     library = gdstk.Library(name, unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     return library
