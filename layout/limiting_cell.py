@@ -106,7 +106,7 @@ CONTACT     = 0.16
 WIRE        = 0.3      # signal wires on metal2 to metal4
 STRAP       = 0.4      # source and drain straps
 WIDE_STRAP  = 0.8      # straps that carry a tail current
-RISER       = 1.2      # tail risers on metal4
+RISER       = 2.0      # tail risers on metal4
 SPINE       = 0.6      # supply and bias spines on metal3
 TIE         = 0.6      # substrate tie strips
 WELL_TIE    = 1.0      # n-well tie strips, for the buried-layer width
@@ -226,7 +226,7 @@ class Frame:
             self.square(METALS[level], x, y, PAD if level in (first, last) else STACK_PAD)
 
     def via_array(self, x, y, low, high, columns=2, rows=2):
-        pitch = CUT + 0.22
+        pitch = CUT + (0.29 if min(columns, rows) > 3 else 0.22)
         first, last = METALS.index(low), METALS.index(high)
         for level in range(first, last):
             for column in range(columns):
@@ -278,9 +278,12 @@ class Placed:
 
     def strap(self, stripes, y, reach=(), width=STRAP):
         xs = [self.stripes[index] for index in stripes]
+        rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
+        reach_y = (rows - 1) * (CUT + 0.22) / 2
         for x in xs:
-            self.frame.rect("m1", x - 0.105, y - PAD / 2, x + 0.105, y + PAD / 2)
-            self.frame.square("via1", x, y, CUT)
+            self.frame.rect("m1", x - 0.105, y - reach_y - PAD / 2, x + 0.105, y + reach_y + PAD / 2)
+            for row in range(rows):
+                self.frame.square("via1", x, y - reach_y + row * (CUT + 0.22), CUT)
         ends = xs + list(reach)
         self.frame.rect("m2", min(ends) - 0.2, y - width / 2, max(ends) + 0.2, y + width / 2)
 
@@ -408,10 +411,10 @@ def draw_first_pair(top, parts, at):
     pair.strap(sources, 0.0, reach=[at.tail[1]], width=WIDE_STRAP)
     xs = [pair.stripes[index] for index in sources]
     frame.rect("m3", min(xs) - 0.2, -WIDE_STRAP / 2, at.tail[1] + 0.5, WIDE_STRAP / 2)
-    cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 0.6)], 0.0)
+    cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 1.2)], 0.0)
     pair.strap(drains["B"], at.n1, reach=[at.join])
     pair.strap(drains["A"], -at.n1, reach=[at.join])
-    frame.via_array(at.tail[1], 0.0, "m2", "m4")
+    frame.via_array(at.tail[1], 0.0, "m3", "m4", columns=4, rows=4)
 
     # inputs from the left edge
     for owner, side, name in (("B", +1, "inn"), ("A", -1, "inp")):
@@ -568,7 +571,7 @@ def sink_rows(at):
 def draw_sinks(top, at):
     risers = {"XMT1": at.tail[1], "XMT2": at.tail[2], "XMT3": at.tail[3], "XMTF": at.tail["f"]}
     middles, sinks = {}, {}
-    at.bank_end, at.strips = {}, {}
+    at.bank_end, at.strips, at.drain_straps = {}, {}, []
     rows = sink_rows(at)
     for side in (1, -1):
         frame = Frame(top, flip=side)
@@ -585,7 +588,9 @@ def draw_sinks(top, at):
                 reach = [risers[key]] if key in risers else []
                 device.strap(device.drains(), device.middle, reach=reach, width=WIDE_STRAP)
                 if key in risers:
-                    frame.via_array(risers[key], device.middle, "m2", "m4")
+                    xs = [device.stripes[index] for index in device.drains()] + [risers[key]]
+                    at.drain_straps.append((side, device.middle, min(xs) - 0.2, max(xs) + 0.2))
+                    frame.via_array(risers[key], device.middle, "m2", "m4", columns=4, rows=2)
                 middles.setdefault(key, []).append(side * device.middle)
                 sinks[key] = device
             strips.append(strip)
@@ -603,7 +608,7 @@ def draw_sinks(top, at):
     for key, x in risers.items():
         frame.vwire("m4", x, min(middles[key] + [0.0]), max(middles[key] + [0.0]), RISER)
         if key != "XMT1":
-            frame.via_array(x, 0.0, "m3", "m4")
+            frame.via_array(x, 0.0, "m3", "m4", columns=4, rows=4)
     frame.vwire("m4", at.vctrl, -at.vctrl_y, at.vctrl_y)
     frame.vwire("m3", at.vdd, -at.ntap - 0.5, at.ntap + 0.5, SPINE)
     return sinks
@@ -633,7 +638,7 @@ def draw_adaptive(top, at, sinks):
     low, _ = follower.straps()
     x_foot = centre((follower_foot.x, follower_foot.right))
     follower.strap(follower.drains(), low, reach=[x_foot])
-    follower_foot.strap(follower_foot.drains(), follower_foot.middle, reach=[x_foot])
+    follower_foot.strap(follower_foot.drains(), follower_foot.middle, reach=[x_foot], width=WIDE_STRAP)
     frame.via(x_foot, low, "m2", "m3")
     frame.via(x_foot, follower_foot.middle, "m2", "m3")
     frame.vwire("m3", x_foot, follower_foot.middle, low)
@@ -660,7 +665,7 @@ def draw_adaptive(top, at, sinks):
     frame.vwire("m2", x_turn, y_source, degeneration.top)
     frame.hwire("m2", x_turn, degeneration.x, degeneration.top)
     frame.via(degeneration.x, degeneration.top, "m1", "m2")
-    adaptive_foot.strap(adaptive_foot.drains(), adaptive_foot.middle, reach=[degeneration.x])
+    adaptive_foot.strap(adaptive_foot.drains(), adaptive_foot.middle, reach=[degeneration.x], width=WIDE_STRAP)
     frame.via(degeneration.x, degeneration.bottom, "m1", "m3")
     frame.via(degeneration.x, adaptive_foot.middle, "m2", "m3")
     frame.vwire("m3", degeneration.x, adaptive_foot.middle, degeneration.bottom)
@@ -786,6 +791,16 @@ def top_cuts(frame, x0, x1, y0, y1):
 
 def draw_supply(top, at):
     right = at.ring + TIE
+
+    # metal3 over every tail drain strap
+    for side, y, x0, x1 in at.drain_straps:
+        frame = Frame(top, flip=side)
+        low, high = sorted((side * (y - WIDE_STRAP / 2), side * (y + WIDE_STRAP / 2)))
+        spans = free_spans(x0, x1, crossings(top, "m3", low, high))
+        for left, end in spans:
+            frame.rect("m3", left, y - WIDE_STRAP / 2, end, y + WIDE_STRAP / 2)
+        cut_row(frame, "via2", spans, y)
+
     for side in (1, -1):
         frame = Frame(top, flip=side)
 
