@@ -3,8 +3,10 @@
 # ============================================================================
 LAYOUT_CELLS := limiting_cell limiting_cell_input
 LAYOUT_PNG   := build/limiting_cell.png
+RC_COPIES    := all none vdd vss tails gates signal
+RC_JOBS      ?= 4
 
-.PHONY: layout extract layout-plot
+.PHONY: layout extract extract-rc rc-split rc-compare layout-plot
 
 # The script takes two seconds, so it always runs and no stale GDS survives
 # a change of the kit or of a size.
@@ -17,6 +19,30 @@ extract: layout
 	for cell in $(LAYOUT_CELLS); do \
 	    $(PYTHON) -m scripts.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Wiring resistance
+# ----------------------------------------------------------------------------
+# Magic's RC netlists keep one instance a finger, so they serve the channel's
+# short benches only (make rc-compare), never its long ones.
+extract-rc: layout
+	signoff extract layout/magic_rc.toml --to build/extracted_rc -j 2
+
+# ac at one corner with the wiring of one net group at a time
+rc-split: extract extract-rc
+	$(PYTHON) -m scripts.rc_split build/extracted_rc build/rc_split
+	@for copy in merged $(RC_COPIES); do \
+	    netlists=rc_split/$$copy; [ $$copy = merged ] && netlists=merged; \
+	    echo "rc-split: $$copy at $(CORNER)"; \
+	    signoff sim $(CONFIG) ac -D netlists=$$netlists --corner $(CORNER) --samples 0 -j 1 \
+	        --out build/rc_split_runs/$$copy.$(CORNER) | grep -E '^row (gain|bandwidth|tail_headroom),' || exit 1; \
+	done
+
+# The channel's ac and tempsweep rows on both netlists of the drawn cells
+rc-compare: extract extract-rc
+	signoff sim $(CONFIG) ac tempsweep --samples 0 -j $(RC_JOBS) --out build/rc_compare/c
+	signoff sim $(CONFIG) ac tempsweep -D netlists=extracted_rc --samples 0 -j $(RC_JOBS) --out build/rc_compare/rc
+	$(PYTHON) -m scripts.rc_compare build/rc_compare/c/spec/values.csv build/rc_compare/rc/spec/values.csv
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/limiting_cell.gds $(LAYOUT_PNG)

@@ -106,6 +106,7 @@ CONTACT     = 0.16
 WIRE        = 0.3      # signal wires on metal2 to metal4
 STRAP       = 0.4      # source and drain straps
 WIDE_STRAP  = 0.8      # straps that carry a tail current
+LOAD_WIRE   = 0.6      # wires in series with a load
 RISER       = 2.0      # tail risers on metal4
 SPINE       = 0.6      # supply and bias spines on metal3
 TIE         = 0.6      # substrate tie strips
@@ -491,6 +492,15 @@ def tail_link(frame, device, low, tail):
     frame.rect("m3", left, 0.0, tail + 0.5, WIDE_STRAP / 2)
 
 
+# A load carries its stage's current through each head, so every head gets
+# a row of cuts across its width. One cut there is 9 ohm in series with a
+# 280 ohm load.
+def head_cuts(frame, resistor, y):
+    half = resistor.head_width / 2 - 0.1
+    frame.rect("m2", resistor.x - half, y - 0.2, resistor.x + half, y + 0.2)
+    cut_row(frame, "via1", [(resistor.x - half, resistor.x + half)], y)
+
+
 def draw_loads(frame, loads, at, stage, node):
     upper_device, lower_device, pmos_device = loads
     upper = PlacedResistor(frame, upper_device, at.load[stage], at.resistor + HEAD)
@@ -499,8 +509,8 @@ def draw_loads(frame, loads, at, stage, node):
     frame.rect("nwell", pmos.x - WELL_MARGIN, at.pmos - 1.0, pmos.right + WELL_MARGIN, at.ntap)
 
     # node to the lower resistor
-    frame.vwire("m2", lower.x, node, lower.bottom)
-    frame.via(lower.x, lower.bottom, "m1", "m2")
+    frame.vwire("m2", lower.x, node, lower.bottom, LOAD_WIRE)
+    head_cuts(frame, lower, lower.bottom)
 
     # tap: lower resistor top, PMOS drains, upper resistor bottom
     y_strap = min(max(lower.top, pmos.y + 0.35), pmos.top - 0.35)
@@ -508,11 +518,11 @@ def draw_loads(frame, loads, at, stage, node):
     x_gap = upper.right + 0.5
     pmos.strap(pmos.drains(), y_strap, reach=[x_turn])
     frame.vwire("m2", x_turn, y_strap, lower.top)
-    frame.hwire("m2", x_gap, x_turn, lower.top)
-    frame.via(lower.x, lower.top, "m1", "m2")
-    frame.vwire("m2", x_gap, lower.top, upper.bottom)
-    frame.hwire("m2", upper.x, x_gap, upper.bottom)
-    frame.via(upper.x, upper.bottom, "m1", "m2")
+    frame.hwire("m2", x_gap, x_turn, lower.top, LOAD_WIRE)
+    head_cuts(frame, lower, lower.top)
+    frame.vwire("m2", x_gap, lower.top, upper.bottom, LOAD_WIRE)
+    frame.hwire("m2", upper.x, x_gap, upper.bottom, LOAD_WIRE)
+    head_cuts(frame, upper, upper.bottom)
 
     # supply from the well tie
     frame.rect("m1", upper.x - upper.head_width / 2, upper.top, upper.x + upper.head_width / 2, at.ntap + 0.5)
