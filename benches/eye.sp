@@ -7,6 +7,7 @@ anslim eye at 5 Gb/s with PRBS7 at 50 mVpp
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
 .param eye_floor_pct = 70
+.param dcd_limit_pct = 10
 
 * ----------------------------------------------------------------------------
 * Supplies and enables
@@ -17,6 +18,7 @@ iref      refsup  iref  20u
 ven       en      0   {vdd}
 vsquelch  squelch 0   0
 vfloor    floor   0   {eye_floor_pct}
+vdcd      dcdlim  0   {dcd_limit_pct}
 
 * ----------------------------------------------------------------------------
 * PRBS7 source, x^7 + x^6 + 1, 200 ps bits

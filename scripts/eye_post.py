@@ -1,8 +1,9 @@
 # ============================================================================
-# eye_post.py             vertical eye opening of a PRBS7 record
+# eye_post.py             eye opening, width and duty cycle of PRBS7
 # ============================================================================
 """Reads the differential output that benches/eye.sp writes (wrdata: time and
-volts) and prints the vertical eye opening as a share of the settled swing.
+volts) and prints the vertical eye opening as a share of the settled swing,
+the horizontal eye width and the duty-cycle distortion.
 
 The PRBS7 pattern is regenerated here and aligned to the record by correlation,
 so every sample is judged against the bit that was sent. The opening at one
@@ -10,10 +11,19 @@ sampling phase is the lowest sample of a one less the highest sample of a zero;
 the best phase is reported. The settled swing is the distance between the mean
 levels of bits that end a run of four or more equal bits.
 
-    python3 -m scripts.eye_post [FILE] [--rate 5e9] [--skip 10e-9] [--floor 70]
+Edges are timed where the record crosses the centre line, half way between
+the settled levels, by linear interpolation between its points. Each crossing
+time is folded onto one unit interval (UI). The eye width is the UI less the
+peak-to-peak spread of all folded crossings, and the duty-cycle distortion is
+the mean rising crossing less the mean falling one, wrapped into half a UI
+either side and printed as its magnitude. Rising and falling follow the
+pattern once the polarity is applied.
+
+    python3 -m scripts.eye_post [FILE] [--rate 5e9] [--skip 10e-9] [--floor 70] [--dcd-limit 10]
 
 FILE defaults to $SIGNOFF_DIR/eye.dat. eye_ok is 1 when the opening reaches
-the floor, which a mismatch row passes as $SIGNOFF_EYE_FLOOR_PCT.
+the floor, which a mismatch row passes as $SIGNOFF_EYE_FLOOR_PCT, and dcd_ok
+is 1 when the distortion stays within the limit ($SIGNOFF_DCD_LIMIT_PCT).
 """
 
 import argparse
@@ -76,6 +86,11 @@ def read_record(path):
 
 def measure(time, volts, rate, skip):
     """Returns (opening_pct, opening_v, swing_v, polarity)."""
+    return vertical(time, volts, rate, skip)[:4]
+
+
+def vertical(time, volts, rate, skip):
+    """Returns (opening_pct, opening_v, swing_v, polarity, centre_v), centre_v after polarity."""
     interval = 1.0 / rate
     bits_held = int((time[-1] - skip) / interval) - 1
     if bits_held < 2 * 127:
@@ -121,21 +136,60 @@ def measure(time, volts, rate, skip):
     swing = high.mean() - low.mean()
     if swing <= 0:
         raise EyeError(f"the settled swing is {swing * 1e3:.3g} mV, so the output does not follow the pattern")
-    return 100.0 * opening / swing, opening, swing, polarity
+    return 100.0 * opening / swing, opening, swing, polarity, (high.mean() + low.mean()) / 2
+
+
+# ----------------------------------------------------------------------------
+# Horizontal eye
+# ----------------------------------------------------------------------------
+def crossings(time, volts, level, skip):
+    """Interpolated times where volts cross level after skip, and whether each one rises."""
+    kept = time >= skip
+    time, above = time[kept], volts[kept] - level
+    high = above >= 0
+    edge = numpy.flatnonzero(high[1:] != high[:-1])
+    before, after = above[edge], above[edge + 1]
+    times = time[edge] + (time[edge + 1] - time[edge]) * before / (before - after)
+    return times, high[edge + 1]
+
+
+def wrap(phase, interval):
+    """Phase folded into [-interval/2, interval/2)."""
+    return (numpy.asarray(phase) + interval / 2) % interval - interval / 2
+
+
+def timing(time, volts, rate, skip, polarity, centre):
+    """Returns (dcd_ui, width_ui): signed rising less falling crossing, and the eye width, in UI."""
+    interval = 1.0 / rate
+    times, rising = crossings(time, polarity * volts, centre, skip)
+    expected = (time[-1] - skip) / interval / 4
+    if min(numpy.count_nonzero(rising), numpy.count_nonzero(~rising)) < expected / 2:
+        raise EyeError(f"{numpy.count_nonzero(rising)} rising and {numpy.count_nonzero(~rising)} falling "
+                       f"crossings of the centre line, about {expected:.0f} of each expected")
+
+    # Fold about the circular mean, so a cluster that straddles the UI boundary stays whole
+    angle = numpy.angle(numpy.exp(2j * numpy.pi * times / interval).sum())
+    phase = wrap(times - angle / (2 * numpy.pi) * interval, interval)
+    distortion = wrap(phase[rising].mean() - phase[~rising].mean(), interval)
+    spread = phase.max() - phase.min()
+    return float(distortion / interval), float(1 - spread / interval)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="vertical eye opening of a PRBS7 record")
+    parser = argparse.ArgumentParser(description="eye opening, width and duty cycle of a PRBS7 record")
     parser.add_argument("record", nargs="?", default=None)
     parser.add_argument("--rate", type=float, default=5e9)
     parser.add_argument("--skip", type=float, default=10e-9)
     parser.add_argument("--floor", type=float, default=float(os.environ.get("SIGNOFF_EYE_FLOOR_PCT", 70)),
                         help="opening in percent that eye_ok asks for")
+    parser.add_argument("--dcd-limit", type=float, default=float(os.environ.get("SIGNOFF_DCD_LIMIT_PCT", 10)),
+                        help="duty-cycle distortion in percent of the UI that dcd_ok allows")
     args = parser.parse_args(argv)
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", "."), "eye.dat")
     try:
         time, volts = read_record(record)
-        percent, opening, swing, polarity = measure(time, volts, args.rate, args.skip)
+        percent, opening, swing, polarity, centre = vertical(time, volts, args.rate, args.skip)
+        distortion, width = timing(time, volts, args.rate, args.skip, polarity, centre)
     except EyeError as error:
         print(f"Error: eye_post: {error}", file=sys.stderr)
         return 1
@@ -144,6 +198,9 @@ def main(argv=None):
     print(f"swing_mv = {swing * 1e3:.3f}")
     print(f"polarity = {polarity}")
     print(f"eye_ok = {int(percent >= args.floor)}")
+    print(f"dcd_pct = {100 * abs(distortion):.3f}")
+    print(f"eye_width_pct = {100 * width:.3f}")
+    print(f"dcd_ok = {int(100 * abs(distortion) <= args.dcd_limit)}")
     return 0
 
 

@@ -113,3 +113,122 @@ def test_noise_that_follows_no_pattern_fails(tmp_path):
     time = numpy.arange(16000) * INTERVAL / 40
     volts = numpy.zeros_like(time)
     assert eye_post.main([str(write(tmp_path, time, volts))]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Horizontal eye and duty cycle
+# ----------------------------------------------------------------------------
+def ramped(rising_shift=0.0, falling_shift=0.0, *, late=0.0, delay=53e-12, polarity=1, bits=400, points=100,
+           edge=40e-12, level=0.3):
+    """Pattern bits as +-level with linear edges centred on each bit boundary after a delay.
+
+    Rising edges move by rising_shift, falling edges by falling_shift, and every edge that ends a
+    run of two or more equal bits by late as well (seconds)."""
+    sent = 2 * eye_post.prbs7(bits) - 1
+    time = numpy.arange(bits * points) * INTERVAL / points
+    volts = numpy.full_like(time, float(sent[0]))
+    for index in range(1, bits):
+        step = sent[index] - sent[index - 1]
+        if not step:
+            continue
+        centre = delay + index * INTERVAL + (rising_shift if step > 0 else falling_shift)
+        if index >= 2 and sent[index - 1] == sent[index - 2]:
+            centre += late
+        volts += step / 2 * numpy.clip((time - centre) / edge + 0.5, 0, 1)
+    return time, polarity * level * volts
+
+
+def timing(time, volts):
+    _, _, _, polarity, centre = eye_post.vertical(time, volts, RATE, 10e-9)
+    return eye_post.timing(time, volts, RATE, 10e-9, polarity, centre)
+
+
+def test_clean_edges_give_a_full_width_and_no_distortion():
+    distortion, width = timing(*ramped())
+    assert distortion == pytest.approx(0, abs=1e-4)
+    assert width == pytest.approx(1, abs=1e-4)
+
+
+def test_late_rising_edges_give_the_known_distortion():
+    # Rising edges 12 % of a UI late: the distortion is 0.12 and the crossings spread by as much.
+    distortion, width = timing(*ramped(rising_shift=0.12 * INTERVAL))
+    assert distortion == pytest.approx(0.12, abs=1e-3)
+    assert width == pytest.approx(0.88, abs=1e-3)
+
+
+def test_late_falling_edges_flip_the_sign_and_keep_the_magnitude():
+    rising = timing(*ramped(rising_shift=0.12 * INTERVAL))[0]
+    falling = timing(*ramped(falling_shift=0.12 * INTERVAL))[0]
+    assert falling == pytest.approx(-0.12, abs=1e-3)
+    assert abs(falling) == pytest.approx(abs(rising), abs=1e-4)
+
+
+def test_inverted_record_takes_edges_in_the_sense_of_the_pattern():
+    # The record's rising edges are late, which are the pattern's falling edges once inverted.
+    distortion = timing(*ramped(rising_shift=0.12 * INTERVAL, polarity=-1))[0]
+    assert distortion == pytest.approx(0.12, abs=1e-3)
+    distortion = timing(*ramped(falling_shift=0.12 * INTERVAL, polarity=-1))[0]
+    assert distortion == pytest.approx(-0.12, abs=1e-3)
+
+
+def test_crossings_that_straddle_the_unit_interval_still_fold_together():
+    # Edges centred 2 ps before a bit boundary of the time axis, with 8 % distortion either side of it.
+    distortion, width = timing(*ramped(rising_shift=0.04 * INTERVAL, falling_shift=-0.04 * INTERVAL,
+                                       delay=-2e-12))
+    assert distortion == pytest.approx(0.08, abs=1e-3)
+    assert width == pytest.approx(0.92, abs=1e-3)
+
+
+def test_distortion_is_wrapped_into_half_a_unit_interval():
+    # Rising edges 0.3 UI late and falling edges 0.3 UI early differ by 0.6 UI, which wraps to -0.4.
+    distortion = timing(*ramped(rising_shift=0.3 * INTERVAL, falling_shift=-0.3 * INTERVAL))[0]
+    assert distortion == pytest.approx(-0.4, abs=1e-3)
+
+
+def test_data_dependent_jitter_gives_the_known_width():
+    # Edges after a run come 30 ps late on both sides: no distortion, 15 % of a UI less width.
+    distortion, width = timing(*ramped(late=30e-12))
+    assert width == pytest.approx(0.85, abs=1e-3)
+    assert abs(distortion) < 0.15 / 2
+
+
+def test_command_prints_the_distortion_and_width(tmp_path, capsys):
+    path = write(tmp_path, *ramped(rising_shift=0.07 * INTERVAL))
+    assert eye_post.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "dcd_pct = 7.0" in out or "dcd_pct = 6.99" in out
+    assert "eye_width_pct = 93.0" in out or "eye_width_pct = 92.99" in out
+    assert "dcd_ok = 1" in out
+
+
+def test_dcd_ok_follows_the_limit_on_either_side(tmp_path, capsys):
+    path = write(tmp_path, *ramped(falling_shift=0.07 * INTERVAL))
+    assert eye_post.main([str(path), "--dcd-limit", "8"]) == 0
+    assert "dcd_ok = 1" in capsys.readouterr().out
+    assert eye_post.main([str(path), "--dcd-limit", "6"]) == 0
+    assert "dcd_ok = 0" in capsys.readouterr().out
+
+
+def test_dcd_ok_takes_the_limit_from_the_row(tmp_path, capsys, monkeypatch):
+    path = write(tmp_path, *ramped(rising_shift=0.07 * INTERVAL))
+    assert eye_post.main([str(path)]) == 0
+    assert "dcd_ok = 1" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DCD_LIMIT_PCT", "6")
+    assert eye_post.main([str(path)]) == 0
+    assert "dcd_ok = 0" in capsys.readouterr().out
+
+
+def test_record_that_stops_crossing_fails(tmp_path, capsys):
+    # The output sticks high after 30 ns, so half the edges the pattern asks for never come.
+    time, volts = ramped()
+    volts[time > 30e-9] = 0.3
+    with pytest.raises(eye_post.EyeError, match="crossings"):
+        timing(time, volts)
+    assert eye_post.main([str(write(tmp_path, time, volts))]) == 1
+    assert "dcd_pct" not in capsys.readouterr().out
+
+
+def test_short_record_prints_no_timing(tmp_path, capsys):
+    time, volts = ramped(bits=150)
+    assert eye_post.main([str(write(tmp_path, time, volts))]) == 1
+    assert "dcd_pct" not in capsys.readouterr().out
