@@ -20,18 +20,23 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------------
 # vctrl steps around the control law span its three sigma of mismatch. One
 # more point a temperature holds vctrl at its 27 C value, as with the law
-# switched off.
-TEMPS        = (0, 27, 50, 75, 100, 125)
-OFFSETS      = (-0.06, -0.03, 0.0, 0.03, 0.06)
-TREF         = 27
-FIT_HZ       = 5e9
-COMPARE_HZ   = 5e9
-LOW_HZ       = 10e6
-CLOAD        = 150e-15
-SWEEP        = "ac dec 20 10meg 10g"
-MODEL_NAME   = "anslim_fit"
-PARENTS      = ("circuits/temp_control.sp", "circuits/anslim.sp")
-LOG_FAILURES = re.compile(r"^\s*(error|.*aborted|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
+# switched off. The unseen points lie between the fitted temperatures and
+# offsets, and are only compared, so an over-fitted surface shows there.
+TEMPS          = (0, 27, 50, 75, 100, 125)
+OFFSETS        = (-0.06, -0.03, 0.0, 0.03, 0.06)
+UNSEEN_TEMPS   = (12, 62, 112)
+UNSEEN_OFFSETS = (-0.045, 0.0, 0.045)
+TREF           = 27
+SOURCE_OHM     = 50
+FIT_HZ         = 5e9
+COMPARE_HZ     = 5e9
+LOW_HZ         = 10e6
+CLOAD          = 150e-15
+SWEEP          = "ac dec 20 10meg 10g"
+MODEL_NAME     = "anslim_fit"
+PARENTS        = ("circuits/temp_control.sp", "circuits/anslim.sp")
+MODEL_COLUMNS  = ("h_re", "h_im", "he_re", "he_im")
+LOG_FAILURES   = re.compile(r"^\s*(error|.*aborted|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -75,11 +80,12 @@ def parents(folder):
 # Transistor runs
 # ----------------------------------------------------------------------------
 def control_law(folder, header, netlist):
+    temps = sorted(TEMPS + UNSEEN_TEMPS)
     log = run_deck(folder, "law", fill("model/law.sp", HEADER=header, NETLIST=netlist,
-                                       PARENTS=parents(folder), TEMPS=" ".join(map(str, TEMPS))))
+                                       PARENTS=parents(folder), TEMPS=" ".join(map(str, temps))))
     law = {float(temp): float(value) for temp, value in re.findall(r"^law (\S+) (\S+)$", log, re.MULTILINE)}
-    if sorted(law) != sorted(map(float, TEMPS)):
-        raise BenchError(f"{folder}/law.log: vctrl at {sorted(law)} C, expected {list(TEMPS)}")
+    if sorted(law) != [float(temp) for temp in temps]:
+        raise BenchError(f"{folder}/law.log: vctrl at {sorted(law)} C, expected {temps}")
     return law
 
 
@@ -87,6 +93,10 @@ def grid_points(law):
     points = [(temp, law[temp] + offset) for temp in TEMPS for offset in OFFSETS]
     points += [(temp, law[TREF]) for temp in TEMPS]
     return points
+
+
+def unseen_points(law):
+    return [(temp, law[temp] + offset) for temp in UNSEEN_TEMPS for offset in UNSEEN_OFFSETS]
 
 
 def point_lines(points, prefix, operating_point):
@@ -106,11 +116,13 @@ def point_lines(points, prefix, operating_point):
                       "let h2 = (v(mid2p) - v(mid2n)) / (v(mid1p) - v(mid1n))",
                       "let h3 = (v(outp) - v(outn)) / (v(mid2p) - v(mid2n))",
                       "let hz = v(probep) - v(proben)",
-                      "let hi = (v(inp) - v(inn)) / (v(emfp) - v(emfn))"]
+                      "let hi = (v(inp) - v(inn)) / (v(emfp) - v(emfn))",
+                      "let he = (v(outp) - v(outn)) / (v(emfp) - v(emfn))"]
             names = COLUMNS
         else:
-            lines += ["let h = (v(outp) - v(outn)) / (v(inp) - v(inn))"]
-            names = ("h_re", "h_im")
+            lines += ["let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+                      "let he = (v(drivenp) - v(drivenn)) / (v(emfp) - v(emfn))"]
+            names = MODEL_COLUMNS
         for name in sorted({column[:-3] for column in names}):
             lines += [f"let {name}_re = real({name})", f"let {name}_im = imag({name})"]
         lines += [f"wrdata {prefix}{index}.dat {' '.join(names)}"]
@@ -120,16 +132,19 @@ def point_lines(points, prefix, operating_point):
 def transistor_grid(folder, header, netlist, points):
     log = run_deck(folder, "grid", fill("model/grid.sp", HEADER=header, NETLIST=netlist,
                                         POINTS=point_lines(points, "grid", True)))
+    return read_grid(folder, points, log)
+
+
+def read_grid(folder, points, log):
     operating = {int(found[0]): [float(value) for value in found[1:]]
                  for found in re.findall(r"^point (\d+) (\S+) (\S+) (\S+) (\S+)$", log, re.MULTILINE)}
     records = []
     for index, (temp, vctrl) in enumerate(points):
         if index not in operating:
             raise BenchError(f"{folder}/grid.log: no operating point for point {index}")
-        frequency, (cell1, cell2, output, impedance, source) = read_record(folder / f"grid{index}.dat")
+        frequency, responses = read_record(folder / f"grid{index}.dat")
         supply, cm1, cm2, cmout = operating[index]
-        records.append(Point(temp, vctrl, supply, cm1, cm2, cmout, frequency,
-                             cell1, cell2, output, impedance, source))
+        records.append(Point(temp, vctrl, supply, cm1, cm2, cmout, frequency, *responses))
     return records
 
 
@@ -147,19 +162,57 @@ def compile_model(folder):
 
 
 def model_grid(folder, points, vdd):
-    log = run_deck(folder, "model_grid", fill("model/model_grid.sp", CARD="model.inc", VDD=vdd,
-                                              POINTS=point_lines(points, "model", False)))
+    """Frequency, response from the pins and response from the source EMF, at each point."""
+    run_deck(folder, "model_grid", fill("model/model_grid.sp", CARD="model.inc", VDD=vdd, SOURCE=SOURCE_OHM,
+                                        POINTS=point_lines(points, "model", False)))
+    return read_model(folder, len(points))
+
+
+def read_model(folder, count):
     responses = []
-    for index in range(len(points)):
+    for index in range(count):
         path = folder / f"model{index}.dat"
         try:
-            data = np.loadtxt(path, skiprows=1)
+            with open(path) as handle:
+                header = handle.readline().split()
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
         except (OSError, ValueError) as error:
             raise BenchError(f"{path}: {error}") from None
-        if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-            raise BenchError(f"{path}: unexpected columns")
-        responses.append((data[:, 0], data[:, 1] + 1j * data[:, 2]))
+        if tuple(header) != ("frequency",) + MODEL_COLUMNS:
+            raise BenchError(f"{path}: unexpected columns {' '.join(header) or '(none)'}")
+        if data.shape[0] < 2 or data.shape[1] != len(MODEL_COLUMNS) + 1 or not np.all(np.isfinite(data)):
+            raise BenchError(f"{path}: short, ragged or non-finite rows")
+        responses.append((data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]))
     return responses
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+def compare(records, responses, fitted):
+    """Gain errors up to COMPARE_HZ as {kind: [(error_db, temp, vctrl)]}, kinds fit, unseen and emf.
+
+    The first fitted records are the points of the fit, the rest are unseen."""
+    if len(records) != len(responses):
+        raise BenchError(f"{len(records)} transistor records against {len(responses)} model records")
+    errors = {"fit": [], "unseen": [], "emf": []}
+    for index, (record, (frequency, pins, driven)) in enumerate(zip(records, responses)):
+        if len(frequency) != len(record.frequency) or not np.allclose(frequency, record.frequency, rtol=1e-6):
+            raise BenchError("the model and transistor sweeps differ in frequency")
+        where = (record.temp, record.vctrl)
+        kind = "fit" if index < fitted else "unseen"
+        errors[kind].append((gain_error_db(frequency, record.channel, pins, COMPARE_HZ), *where))
+        errors["emf"].append((gain_error_db(frequency, record.driven, driven, COMPARE_HZ), *where))
+    if not errors["fit"] or not errors["unseen"]:
+        raise BenchError("no fitted or no unseen point to compare")
+    return errors
+
+
+def worst(entries):
+    """The entry with the largest error."""
+    if not entries:
+        raise BenchError("nothing to compare")
+    return max(entries, key=lambda entry: entry[0])
 
 
 # ----------------------------------------------------------------------------
@@ -187,10 +240,12 @@ def run(folder, header, netlist, vdd):
     (folder / ".spiceinit").write_text(spiceinit())
     law = control_law(folder, header, netlist)
     points = grid_points(law)
-    records = transistor_grid(folder, header, netlist, points)
-    write_law(folder, law, points, records)
+    unseen = unseen_points(law)
+    records = transistor_grid(folder, header, netlist, points + unseen)
+    fitted = records[:len(points)]
+    write_law(folder, law, points, fitted)
 
-    params, blocks = fit_channel(records, law[TREF], TREF, FIT_HZ, CLOAD)
+    params, blocks = fit_channel(fitted, law[TREF], TREF, FIT_HZ, CLOAD)
     (folder / "model.inc").write_text(model_card(MODEL_NAME, params))
     with open(folder / "fit.csv", "w") as handle:
         handle.write("temp_c,vctrl_v,cell1_db,cell2_db,output_db\n")
@@ -199,20 +254,25 @@ def run(folder, header, netlist, vdd):
 
     osdi = compile_model(folder)
     (folder / ".spiceinit").write_text(spiceinit([osdi]))
-    responses = model_grid(folder, points, vdd)
+    responses = model_grid(folder, points + unseen, vdd)
+    errors = compare(records, responses, len(points))
+    low = [gain_error_db(frequency, record.channel, pins, frequency[0])
+           for record, (frequency, pins, _) in zip(records, responses)]
+    report(law, errors, max(low))
 
-    errors, low = [], []
-    for record, (frequency, response) in zip(records, responses):
-        if len(frequency) != len(record.frequency) or not np.allclose(frequency, record.frequency, rtol=1e-6):
-            raise BenchError("the model and transistor sweeps differ in frequency")
-        errors.append(gain_error_db(frequency, record.channel, response, COMPARE_HZ))
-        low.append(gain_error_db(frequency, record.channel, response, frequency[0]))
-    worst = int(np.argmax(errors))
+
+def report(law, errors, low):
     print(f"vctrl_27c = {law[TREF]:.4f}")
-    print(f"worst_point_temp = {points[worst][0]:g}")
-    print(f"worst_point_vctrl = {points[worst][1]:.4f}")
-    print(f"low_gain_error_db = {max(low):.4f}")
-    print(f"gain_error_db = {errors[worst]:.4f}")
+    for kind in ("fit", "unseen", "emf"):
+        error, temp, vctrl = worst(errors[kind])
+        print(f"gain_error_{kind}_db = {error:.4f}")
+        print(f"worst_{kind}_temp = {temp:g}")
+        print(f"worst_{kind}_vctrl = {vctrl:.4f}")
+    error, temp, vctrl = worst([entry for entries in errors.values() for entry in entries])
+    print(f"worst_point_temp = {temp:g}")
+    print(f"worst_point_vctrl = {vctrl:.4f}")
+    print(f"low_gain_error_db = {low:.4f}")
+    print(f"gain_error_db = {error:.4f}")
 
 
 def main(argv=None):

@@ -15,7 +15,8 @@ OUTPUT_DEGREE = 3
 CELL_LAWS = ("gain", "pole", "feedback", "swing")
 
 # Columns of a grid record, after the frequency
-COLUMNS = ("h1_re", "h1_im", "h2_re", "h2_im", "h3_re", "h3_im", "hz_re", "hz_im", "hi_re", "hi_im")
+COLUMNS = ("h1_re", "h1_im", "h2_re", "h2_im", "h3_re", "h3_im", "hz_re", "hz_im", "hi_re", "hi_im",
+           "he_re", "he_im")
 LEAST_ROWS = 20
 
 
@@ -38,6 +39,7 @@ class Point:
     output: np.ndarray
     impedance: np.ndarray
     source: np.ndarray
+    driven: np.ndarray
 
     @property
     def channel(self):
@@ -258,6 +260,12 @@ def channel_response(params, frequency, vctrl, temp, cload):
     gm, res = (math.exp(sum(params[f"{name}_{power}"] * t ** power for power in range(OUTPUT_DEGREE + 1)))
                for name in ("gm", "res"))
     return response * (gm - s * params["cgd"]) * res / (1 + s * res * (params["cout"] + cload))
+
+
+def driven_response(params, frequency, vctrl, temp, cload, resistance):
+    """Response from the source EMF, through resistance into each input's cin."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return channel_response(params, frequency, vctrl, temp, cload) / (1 + s * resistance * params["cin"])
 
 
 def gain_error_db(frequency, transistor, model, fmax):

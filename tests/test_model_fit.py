@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from scripts import model_bench
-from scripts.model_fit import (COLUMNS, TERMS, FitError, cell_response, channel_response, fit_cell,
-                               fit_output, fit_surface, model_card, output_response, read_record, surface)
+from scripts.model_fit import (COLUMNS, TERMS, FitError, cell_response, channel_response, driven_response,
+                               fit_cell, fit_output, fit_surface, model_card, output_response, read_record,
+                               surface)
 
 FREQUENCY = np.logspace(7, 10, 61)
 S = 2j * np.pi * FREQUENCY
@@ -51,13 +52,14 @@ def write_record(path, rows):
 
 
 def good_rows():
-    return [" ".join(f"{value:.6e}" for value in [frequency] + [1.0, -0.1] * 5) for frequency in FREQUENCY]
+    pairs = len(COLUMNS) // 2
+    return [" ".join(f"{value:.6e}" for value in [frequency] + [1.0, -0.1] * pairs) for frequency in FREQUENCY]
 
 
 def test_record_is_read(tmp_path):
     frequency, responses = read_record(write_record(tmp_path / "grid0.dat", good_rows()))
     assert len(frequency) == len(FREQUENCY)
-    assert responses.shape == (5, len(FREQUENCY))
+    assert responses.shape == (len(COLUMNS) // 2, len(FREQUENCY))
     assert responses[0][0] == pytest.approx(1.0 - 0.1j)
 
 
@@ -109,9 +111,23 @@ def test_compiled_model_follows_its_equations(tmp_path, vctrl, temp):
     (tmp_path / "model.inc").write_text(model_card(model_bench.MODEL_NAME, params))
     osdi = model_bench.compile_model(tmp_path)
     (tmp_path / ".spiceinit").write_text(model_bench.spiceinit([osdi]))
-    frequency, response = model_bench.model_grid(tmp_path, [(temp, vctrl)], 1.2)[0]
+    frequency, pins, driven = model_bench.model_grid(tmp_path, [(temp, vctrl)], 1.2)[0]
     expected = channel_response(params, frequency, vctrl, temp, model_bench.CLOAD)
-    assert np.max(np.abs(20 * np.log10(np.abs(response / expected)))) < 0.01
+    assert np.max(np.abs(20 * np.log10(np.abs(pins / expected)))) < 0.01
+    expected = driven_response(params, frequency, vctrl, temp, model_bench.CLOAD, model_bench.SOURCE_OHM)
+    assert np.max(np.abs(20 * np.log10(np.abs(driven / expected)))) < 0.01
+
+
+def test_source_resistance_loads_the_model_input(tmp_path):
+    # 50 ohm into 50 fF each side is a pole at 64 GHz, so 1.2 % less gain at 10 GHz.
+    params = synthetic_params()
+    (tmp_path / "model.inc").write_text(model_card(model_bench.MODEL_NAME, params))
+    osdi = model_bench.compile_model(tmp_path)
+    (tmp_path / ".spiceinit").write_text(model_bench.spiceinit([osdi]))
+    frequency, pins, driven = model_bench.model_grid(tmp_path, [(27, 0.45)], 1.2)[0]
+    loss = np.abs(driven / pins)
+    assert loss[0] == pytest.approx(1, abs=1e-4)
+    assert loss[-1] == pytest.approx(1 / abs(1 + 2j * math.pi * 10e9 * 50 * 50e-15), rel=1e-3)
 
 
 def test_model_grid_fails_without_its_model(tmp_path):
