@@ -107,7 +107,8 @@ WIRE        = 0.3      # signal wires on metal2 to metal4
 STRAP       = 0.4      # source and drain straps
 WIDE_STRAP  = 0.8      # straps that carry a tail current
 LOAD_WIRE   = 0.6      # wires in series with a load
-RISER       = 2.0      # tail risers on metal4
+RISER       = 3.0      # tail risers on metal4
+SOURCE      = 1.6      # source straps of the stage pairs, three cuts a stripe
 SPINE       = 0.6      # supply and bias spines on metal3
 TIE         = 0.6      # substrate tie strips
 WELL_TIE    = 1.0      # n-well tie strips, for the buried-layer width
@@ -409,13 +410,16 @@ def draw_first_pair(top, parts, at):
     # straps
     at.n1 = at.first_height / 2 - max(0.6, 0.15 * at.first_height)
     sources = [0, last + 1] + list(range(1, last + 1, 2))
-    pair.strap(sources, 0.0, reach=[at.tail[1]], width=WIDE_STRAP)
+    width = min(SOURCE, 2 * (at.n1 - 0.5))
+    pair.strap(sources, 0.0, reach=[at.tail[1]], width=width)
     xs = [pair.stripes[index] for index in sources]
-    frame.rect("m3", min(xs) - 0.2, -WIDE_STRAP / 2, at.tail[1] + 0.5, WIDE_STRAP / 2)
-    cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 1.2)], 0.0)
+    frame.rect("m3", min(xs) - 0.2, -width / 2, at.tail[1] + 0.5, width / 2)
+    rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
+    for row in range(rows):
+        cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 1.8)], (row - (rows - 1) / 2) * (CUT + 0.22))
     pair.strap(drains["B"], at.n1, reach=[at.join])
     pair.strap(drains["A"], -at.n1, reach=[at.join])
-    frame.via_array(at.tail[1], 0.0, "m3", "m4", columns=4, rows=4)
+    frame.via_array(at.tail[1], 0.0, "m3", "m4", columns=5, rows=5)
 
     # inputs from the left edge
     for owner, side, name in (("B", +1, "inn"), ("A", -1, "inp")):
@@ -455,7 +459,7 @@ def draw_half(top, parts, at, side):
     y_gate = feedback.gate_bar(feedback.all_gates(), -1, reach=at.feedback_drop)
     frame.via(at.feedback_drop, y_gate, "m1", "m3")
     frame.vwire("m3", at.feedback_drop, y_gate, at.feedback)
-    tail_link(frame, feedback, low, at.tail["f"])
+    tail_link(frame, feedback, low, at.tail["f"], WIDE_STRAP)
 
     # second and third stages
     node = {1: at.n1}
@@ -467,8 +471,9 @@ def draw_half(top, parts, at, side):
         frame.via(at.link[stage], y_gate, "m1", "m2")
         frame.vwire("m2", at.link[stage], y_gate, link)
         pair.strap(pair.drains(), high, reach=[at.link[3] if stage == 2 else at.out])
-        pair.strap(pair.sources(), low, width=WIDE_STRAP)
-        tail_link(frame, pair, low, at.tail[stage])
+        low = pair.y + SOURCE / 2 + 0.2
+        pair.strap(pair.sources(), low, width=SOURCE)
+        tail_link(frame, pair, low, at.tail[stage], SOURCE)
         node[stage] = link = high
     frame.label("m2", at.out, node[3], "outp" if side > 0 else "outn")
 
@@ -484,11 +489,13 @@ def draw_half(top, parts, at, side):
 # The source strap of each half runs down to the axis on a metal3 plate,
 # since any wire between a half and the node that both halves share would
 # degenerate that half alone.
-def tail_link(frame, device, low, tail):
+def tail_link(frame, device, low, tail, width):
     xs = [device.stripes[index] for index in device.sources()]
     left, right = min(xs) - 0.2, max(xs) + 0.2
-    cut_row(frame, "via2", [(left, right)], low)
-    frame.rect("m3", left, 0.0, right, low + WIDE_STRAP / 2)
+    rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
+    for row in range(rows):
+        cut_row(frame, "via2", [(left, right)], low + (row - (rows - 1) / 2) * (CUT + 0.22))
+    frame.rect("m3", left, 0.0, right, low + width / 2)
     frame.rect("m3", left, 0.0, tail + 0.5, WIDE_STRAP / 2)
 
 
@@ -509,7 +516,7 @@ def draw_loads(frame, loads, at, stage, node):
     frame.rect("nwell", pmos.x - WELL_MARGIN, at.pmos - 1.0, pmos.right + WELL_MARGIN, at.ntap)
 
     # node to the lower resistor
-    frame.vwire("m2", lower.x, node, lower.bottom, LOAD_WIRE)
+    frame.rect("m2", lower.x - LOAD_WIRE / 2, node - 0.15, lower.x + LOAD_WIRE / 2, lower.bottom)
     head_cuts(frame, lower, lower.bottom)
 
     # tap: lower resistor top, PMOS drains, upper resistor bottom
@@ -600,7 +607,7 @@ def draw_sinks(top, at):
                 if key in risers:
                     xs = [device.stripes[index] for index in device.drains()] + [risers[key]]
                     at.drain_straps.append((side, device.middle, min(xs) - 0.2, max(xs) + 0.2))
-                    frame.via_array(risers[key], device.middle, "m2", "m4", columns=4, rows=2)
+                    frame.via_array(risers[key], device.middle, "m2", "m4", columns=6, rows=2)
                 middles.setdefault(key, []).append(side * device.middle)
                 sinks[key] = device
             strips.append(strip)
@@ -618,7 +625,7 @@ def draw_sinks(top, at):
     for key, x in risers.items():
         frame.vwire("m4", x, min(middles[key] + [0.0]), max(middles[key] + [0.0]), RISER)
         if key != "XMT1":
-            frame.via_array(x, 0.0, "m3", "m4", columns=4, rows=4)
+            frame.via_array(x, 0.0, "m3", "m4", columns=5, rows=5)
     frame.vwire("m4", at.vctrl, -at.vctrl_y, at.vctrl_y)
     frame.vwire("m3", at.vdd, -at.ntap - 0.5, at.ntap + 0.5, SPINE)
     return sinks
@@ -787,14 +794,15 @@ def strap(top, side, x0, x1, y):
     return spans["m4"]
 
 
-def top_cuts(frame, x0, x1, y0, y1):
-    """Topvia1 array under topmetal1 over x0..x1 and metal5 over y0..y1."""
+def top_cuts(frame, x0, x1, y0, y1, step=2):
+    """Topvia1 rows where topmetal1 and metal5 both cover x0..x1, y0..y1,
+    a cut every step pitches along x."""
     pitch = 2 * TOP_CUT
-    columns = int((x1 - x0 - 3 * TOP_CUT) / pitch) + 1
-    rows = int((y1 - y0 - 0.2 - TOP_CUT) / pitch) + 1
+    columns = int((x1 - x0 - 3 * TOP_CUT) / (step * pitch)) + 1
+    rows = int((y1 - y0 - 3 * TOP_CUT) / pitch) + 1
     for column in range(columns):
         for row in range(rows):
-            x = x0 + 1.5 * TOP_CUT + column * pitch
+            x = x0 + 1.5 * TOP_CUT + column * step * pitch
             y = centre((y0, y1)) + (row - (rows - 1) / 2) * pitch
             frame.square("topvia1", snap(x), snap(y), TOP_CUT)
 
@@ -822,7 +830,8 @@ def draw_supply(top, at):
         for strip in at.strips[side]:
             strap(top, side, 0.0, right, strip + 0.3)
             frame.rect("m5", 0.0, strip - 0.4, right, strip + TIE + 2.4)
-            top_cuts(frame, 0.0, VSS_TRUNK, strip - 0.4, strip + TIE + 2.4)
+            frame.rect("topmetal1", 0.0, strip - 0.4, right, strip + TIE + 2.4)
+            top_cuts(frame, 0.0, right, strip - 0.4, strip + TIE + 2.4)
 
     # trunks and pins on the axis
     frame = Frame(top)
