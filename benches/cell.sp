@@ -7,6 +7,7 @@ limiting cell peaking and effective feedback, both cells in their places
 .include ../circuits/limiting_cell_input.sp
 .include ../circuits/limiting_cell.sp
 .include ../circuits/output_stage.sp
+.include load_probe.inc
 
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
@@ -32,12 +33,11 @@ rsourcep  emfp  inp  50
 rsourcen  emfn  inn  50
 
 * ----------------------------------------------------------------------------
-* Both cells under test as in the channel, then a loading cell
+* Both cells under test as in the channel, cell 2 into the output stage
 * ----------------------------------------------------------------------------
 xfirst    inp   inn   d1p   d1n   vctrl vbn vdd 0     limiting_cell_input
 xdut      d1p   d1n   d2p   d2n   vctrl vbn vdd 0     limiting_cell
-xload     d2p   d2n   d3p   d3n   vctrl vbn vdd 0     limiting_cell
-xout      d3p   d3n   outp  outn  vbn squelch vdd 0   output_stage
+xout      d2p   d2n   outp  outn  vbn squelch vdd 0   output_stage
 cloadp    outp  0     150f
 cloadn    outn  0     150f
 
@@ -45,23 +45,20 @@ Cwd1p     d1p   0     3f                            ; wire estimate
 Cwd1n     d1n   0     3f                            ; wire estimate
 Cwd2p     d2p   0     3f                            ; wire estimate
 Cwd2n     d2n   0     3f                            ; wire estimate
-Cwd3p     d3p   0     3f                            ; wire estimate
-Cwd3n     d3n   0     3f                            ; wire estimate
 
 * ----------------------------------------------------------------------------
 * Load PMOS threshold probe
 * ----------------------------------------------------------------------------
-* At 1.25 uA/um the source-gate voltage of this diode stays within 15 mV of
-* the model threshold of an l=0.13u PMOS at low drain voltage, from 0 C to
-* 125 C at tt, ss and ff, so it stands for |Vtp| of the load devices.
-XMprobe   vtp   vtp   vdd   vdd   sg13_lv_pmos w=8u l=0.13u ng=2   ; 1.25 uA/um, |Vtp| of the loads
-XMsink    vtp   vbn   0     0     sg13_lv_nmos w=5u l=0.5u  ng=1   ; 10 uA copy of vbn
+vprobes   ps    0     {vdd}
+vprobed   ps    pd    0.05
+vprobeg   ps    pg    0
+xprobe    pd    pg    ps    load_probe
 
 .control
-save inp inn d1p d1n d2p d2n vdd vctrl vtp xdut.tail1 xdut.tail2 xdut.tail3 xdut.tailf
+save inp inn d1p d1n d2p d2n vdd vctrl xdut.tail1 xdut.tail2 xdut.tail3 xdut.tailf
 + xdut.tap1a xdut.tap1b xdut.tap2a xdut.tap2b xdut.tap3a xdut.tap3b
 
-* operating point
+* operating point, inputs at their common mode
 op
 let vtail1 = v(xdut.tail1)
 let vtail2 = v(xdut.tail2)
@@ -74,23 +71,60 @@ let taps[2] = v(xdut.tap2a)
 let taps[3] = v(xdut.tap2b)
 let taps[4] = v(xdut.tap3a)
 let taps[5] = v(xdut.tap3b)
-let overdrive = v(vdd) - v(vctrl) - (v(vdd) - v(vtp))
-let vload_margin = overdrive - (v(vdd) - vecmin(taps))
+let vgate = v(vdd) - v(vctrl)
+let vload = v(vdd) - vecmin(taps)
+let out1 = v(d1p) - v(d1n)
+let out2 = v(d2p) - v(d2n)
+set vgate = "$&vgate"
+set vload = "$&vload"
+set out1 = "$&out1"
+set out2 = "$&out2"
 echo "vctrl = $&v(vctrl)"
 echo "vtail1 = $&vtail1"
 echo "vtail2 = $&vtail2"
 echo "vtail3 = $&vtail3"
 echo "vtailf = $&vtailf"
-echo "load_overdrive = $&overdrive"
-echo "vload_margin = $&vload_margin"
+let offset_input_mv = abs($out1) * 1000
+echo "offset_input_mv = $&offset_input_mv"
+
+* load threshold by linear extrapolation at peak gm
+save i(vprobed) v(ps) v(pg)
+dc vprobeg 0.2 1.1 2m
+let vsg = v(ps) - v(pg)
+let id = abs(i(vprobed))
+let gm = deriv(id)
+let gmpk = vecmax(gm)
+let vt = 0
+let k = 0
+let n = length(gm)
+while k < n
+  if gm[k] >= gmpk
+    let vt = vsg[k] - id[k] / gm[k] - 0.025
+  end
+  let k = k + 1
+end
+if gmpk > 0
+  let overdrive = $vgate - vt
+  let vload_margin = overdrive - $vload
+  echo "load_overdrive = $&overdrive"
+  echo "vload_margin = $&vload_margin"
+else
+  echo "error: the threshold probe never conducts"
+end
 
 * response of each cell under test, the input cell first
+save inp inn d1p d1n d2p d2n
 ac dec 50 10meg 100g
 foreach index 1 2
 
-* A failed measure keeps its last value, so the first cell's figures are
-* cleared before the second cell is measured.
-  unlet gain_db peak_db bw_hz f180_hz gain180_db
+* A failed measure keeps its last value, so every measure starts from a
+* value no response can give and is checked before its figure is printed.
+  let gain_db = 1e30
+  let gain_re = 1e30
+  let peak_db = 1e30
+  let bw_hz = 1e30
+  let f180_hz = 1e30
+  let gain180_db = 1e30
   if $index = 1
     let response = (v(d1p) - v(d1n)) / (v(inp) - v(inn))
   else
@@ -98,31 +132,69 @@ foreach index 1 2
   end
   let magnitude = db(response)
   let phase = 180 / pi * cph(response)
+  let inphase = real(response)
   meas ac gain_db find magnitude at=10meg
+  meas ac gain_re find inphase at=10meg
   meas ac peak_db max magnitude
   let edge = gain_db - 3
   meas ac bw_hz when magnitude=edge fall=1
   meas ac f180_hz when phase=-180 fall=1
   meas ac gain180_db find magnitude at=f180_hz
 
+  if $index = 1
+    if gain_db < 1e29
+      echo "gain_input_db = $&gain_db"
+    else
+      echo "error: no gain of the input cell at 10 MHz"
+    end
+  else
+    if gain_db < 1e29
+      echo "gain_cell_db = $&gain_db"
+    else
+      echo "error: no gain of cell 2 at 10 MHz"
+    end
+    let valid = 0
+    if gain_db < 1e29
+      if gain_re < 1e29
+        let valid = 1
+      end
+    end
+    if valid = 1
+      let offset_cell_mv = abs($out2 - gain_re * $out1) * 1000
+      echo "offset_cell_mv = $&offset_cell_mv"
+    else
+      echo "error: no low-frequency gain of cell 2 for its offset"
+    end
+  end
+
 * With three equal poles the gain at -180 degrees is A0^3 / (8 - K), so the
 * ratio r of low-frequency gain to gain there gives K = (8 - r) / (1 + r).
 * The load taps and the feedback devices add phase, so this reads about 0.2
 * above the K that the stage gains give.
-  let peaking_db = peak_db - gain_db
-  if peaking_db < 0
-    let peaking_db = 0
+  if peak_db < 1e29
+    if gain_db < 1e29
+      let peaking_db = peak_db - gain_db
+      if peaking_db < 0
+        let peaking_db = 0
+      end
+      echo "peaking_db = $&peaking_db"
+    end
   end
-  let bw_ghz = bw_hz / 1e9
-  let ratio = 10 ^ ((gain_db - gain180_db) / 20)
-  let k = (8 - ratio) / (1 + ratio)
-  echo "peaking_db = $&peaking_db"
-  echo "bw_ghz = $&bw_ghz"
+  if bw_hz < 1e29
+    let bw_ghz = bw_hz / 1e9
+    echo "bw_ghz = $&bw_ghz"
+  end
 
 * The input cell's slower n1 pole breaks the equal-pole reading, so K is
 * taken from the second cell, whose feedback devices and loads are the same.
   if $index = 2
-    echo "k = $&k"
+    if gain180_db < 1e29
+      if gain_db < 1e29
+        let ratio = 10 ^ ((gain_db - gain180_db) / 20)
+        let k = (8 - ratio) / (1 + ratio)
+        echo "k = $&k"
+      end
+    end
   end
 end
 .endc

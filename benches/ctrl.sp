@@ -7,12 +7,13 @@ ctrl bench: control voltage against the op-amp output range
 .include ../circuits/temp_control.sp
 .include ../circuits/limiting_cell_input.sp
 .include ../circuits/limiting_cell.sp
+.include load_probe.inc
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-viref   irs    0      1.2
+viref   irs    0      {vdd}
 iref    irs    iref   20u
 ven     en     0      {vdd}
 vcmi    cmi    0      {vdd-0.2}
@@ -39,25 +40,27 @@ xcell4  cmi    cmi    o4p    o4n    out2   vbn    vdd     0    limiting_cell
 Cw_out2 out2   0      30f                                  ; wire estimate
 
 * ----------------------------------------------------------------------------
-* Threshold probe, a copy of the replica in triode
+* Load PMOS threshold probe
 * ----------------------------------------------------------------------------
-vps     ps     0      {vdd}
-vpd     pd     0      {vdd-0.05}
-vpg     pg     0      0
-xprobe  pd     pg     ps     ps     sg13_lv_pmos w=1u l=0.13u ng=1
+vprobes ps     0      {vdd}
+vprobed ps     pd     0.05
+vprobeg ps     pg     0
+xprobe  pd     pg     ps      load_probe
 
 .control
 * operating point
-save v(vdd) v(vctrl) v(xtemp.va) v(xtemp.vb) v(xtemp.vp) v(xtemp.vn)
+save v(vdd) v(vctrl) v(iref) v(xtemp.va) v(xtemp.vb) v(xtemp.vp) v(xtemp.vn)
 op
 let vsup = v(vdd)
 let vc   = v(vctrl)
 let dv   = v(xtemp.va) - v(xtemp.vb)
 let cmop = v(xtemp.vp)
+let headroom = v(vdd) - v(iref)
 set vsup = "$&vsup"
 set vc   = "$&vc"
 set dv   = "$&dv"
 set cmop = "$&cmop"
+set headroom = "$&headroom"
 alter vcm dc = $cmop
 
 * open-loop sweep of the copy
@@ -85,17 +88,18 @@ set hi = "$&hi"
 set gpeak = "$&gpeak"
 
 * threshold by linear extrapolation at peak gm
-save i(vpd) v(pg)
-dc vpg 0 1.4 2m
-let id = i(vpd)
-let gm = -deriv(id)
+save i(vprobed) v(ps) v(pg)
+dc vprobeg 0.2 1.1 2m
+let vsg = v(ps) - v(pg)
+let id = abs(i(vprobed))
+let gm = deriv(id)
 let gmpk = vecmax(gm)
 let vt = 0
 let k = 0
 let n = length(gm)
 while k < n
   if gm[k] >= gmpk
-    let vt = $vsup - v(pg)[k] - id[k] / gm[k] - 0.025
+    let vt = vsg[k] - id[k] / gm[k] - 0.025
   end
   let k = k + 1
 end
@@ -113,10 +117,18 @@ end
 let range_low = $lo
 let range_high = $hi
 let open_loop_db = 20 * log10($gpeak)
-let vtp_replica = vt
+let vtp_load = vt
+let iref_headroom_v = $headroom
+let valid = 1
 if $lo > $hi
   echo "error: the copy's gain never comes within 6 dB of its peak"
-else
+  let valid = 0
+end
+if gmpk <= 0
+  echo "error: the threshold probe never conducts"
+  let valid = 0
+end
+if valid = 1
   echo "vctrl = $&vctrl"
   echo "vctrl_margin_mv = $&vctrl_margin_mv"
   echo "load_overdrive = $&load_overdrive"
@@ -124,7 +136,8 @@ else
   echo "range_low = $&range_low"
   echo "range_high = $&range_high"
   echo "open_loop_db = $&open_loop_db"
-  echo "vtp_replica = $&vtp_replica"
+  echo "vtp_load = $&vtp_load"
+  echo "iref_headroom_v = $&iref_headroom_v"
 end
 .endc
 

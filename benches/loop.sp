@@ -12,7 +12,7 @@ loop bench: summing loop stability by Tian's method
 * Supplies and reference
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-viref   irs    0      1.2
+viref   irs    0      {vdd}
 iref    irs    iref   20u
 ven     en     0      {vdd}
 vcmi    cmi    0      {vdd-0.2}

@@ -3,6 +3,7 @@ anslim gain against temperature at the corner's process and supply
 * tempsweep.sp            channel gain from 0 C to 125 C
 * ============================================================================
 .include ../circuits/anslim.sp
+.include load_probe.inc
 
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
@@ -48,18 +49,19 @@ cstagen   stageoutn  0  150f
 * ----------------------------------------------------------------------------
 * Load PMOS threshold probe
 * ----------------------------------------------------------------------------
-* At 1.25 uA/um the source-gate voltage of this diode stays within 15 mV of
-* the model threshold of an l=0.13u PMOS, as in the cell bench.
-XMprobe   vtp   vtp   vdd   vdd   sg13_lv_pmos w=8u l=0.13u ng=2   ; 1.25 uA/um, |Vtp| of the loads
-XMsink    vtp   vbn2  0     0     sg13_lv_nmos w=5u l=0.5u  ng=1   ; 10 uA copy of vbn
+vprobes   ps    0     {vdd}
+vprobed   ps    pd    0.05
+vprobeg   ps    pg    0
+xprobe    pd    pg    ps    load_probe
 
 .control
-save limit outp outn stageoutp stageoutn xdut.mid2p xdut.mid2n vtp vdd xdut.vctrl
+save limit outp outn stageoutp stageoutn xdut.mid2p xdut.mid2n vdd xdut.vctrl
 + xdut.xcell1.tap1a xdut.xcell1.tap1b xdut.xcell1.tap2a xdut.xcell1.tap2b xdut.xcell1.tap3a xdut.xcell1.tap3b
 + xdut.xcell2.tap1a xdut.xcell2.tap1b xdut.xcell2.tap2a xdut.xcell2.tap2b xdut.xcell2.tap3a xdut.xcell2.tap3b
 let gains = vector(6)
 let stage_gains = vector(6)
 let margins = vector(2)
+let probes = 0
 let index = 0
 foreach temperature 0 25 50 75 100 125
   option temp=$temperature
@@ -90,15 +92,41 @@ foreach temperature 0 125
   let taps[9] = v(xdut.xcell2.tap2b)
   let taps[10] = v(xdut.xcell2.tap3a)
   let taps[11] = v(xdut.xcell2.tap3b)
-  let margins[index] = v(vtp) - v(xdut.vctrl) - v(vdd) + vecmin(taps)
+  let spare = (v(vdd) - v(xdut.vctrl)) - (v(vdd) - vecmin(taps))
+  let bound = v(limit)
+  set spare = "$&spare"
+  set bound = "$&bound"
+  save i(vprobed) v(ps) v(pg)
+  dc vprobeg 0.2 1.1 2m
+  let vsg = v(ps) - v(pg)
+  let id = abs(i(vprobed))
+  let gm = deriv(id)
+  let gmpk = vecmax(gm)
+  let vt = 0
+  let k = 0
+  let n = length(gm)
+  while k < n
+    if gm[k] >= gmpk
+      let vt = vsg[k] - id[k] / gm[k] - 0.025
+    end
+    let k = k + 1
+  end
+  if gmpk > 0
+    let probes = probes + 1
+  end
+  let margins[index] = $spare - vt
   let index = index + 1
 end
 let vload_margin_0c = margins[0]
 let vload_margin_125c = margins[1]
-print vload_margin_0c vload_margin_125c
+if probes = 2
+  print vload_margin_0c vload_margin_125c
+else
+  echo "error: the threshold probe never conducts"
+end
 
 let gain_change_db = vecmax(gains) - vecmin(gains)
-let drift_ok = gain_change_db le v(limit)
+let drift_ok = gain_change_db le $bound
 let stage_change_db = vecmax(stage_gains) - vecmin(stage_gains)
 let gain_0c_db = gains[0]
 let gain_125c_db = gains[5]
