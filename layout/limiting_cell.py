@@ -107,7 +107,7 @@ WIRE        = 0.3      # signal wires on metal2 to metal4
 STRAP       = 0.4      # source and drain straps
 WIDE_STRAP  = 0.8      # straps that carry a tail current
 LOAD_WIRE   = 0.6      # wires in series with a load
-RISER       = 3.0      # tail risers on metal4
+RISER       = {"XMT1": 3.0, "XMT2": 5.0, "XMT3": 5.0, "XMTF": 1.2}   # tail risers on metal4
 SOURCE      = 1.6      # source straps of the stage pairs, three cuts a stripe
 SPINE       = 0.6      # supply and bias spines on metal3
 TIE         = 0.6      # substrate tie strips
@@ -122,7 +122,7 @@ CUT_PITCH   = 0.48     # cuts of a strap's via row
 CLEARANCE   = 0.3      # strap segment to a wire of another net
 TOP_CUT     = 0.42     # topvia1, its space and its topmetal1 enclosure
 VDD_TRUNK   = 4.0      # metal5 vdd trunk on the right edge
-VSS_TRUNK   = 5.0      # topmetal1 vss trunk on the left edge
+VSS_TRUNK   = 25.0     # topmetal1 vss trunk on the left edge, under the 30 um slit limit
 LINK_GAP    = 1.0      # riser to the next link
 
 
@@ -607,7 +607,8 @@ def draw_sinks(top, at):
                 if key in risers:
                     xs = [device.stripes[index] for index in device.drains()] + [risers[key]]
                     at.drain_straps.append((side, device.middle, min(xs) - 0.2, max(xs) + 0.2))
-                    frame.via_array(risers[key], device.middle, "m2", "m4", columns=6, rows=2)
+                    columns = int((RISER[key] - 0.32) / (CUT + 0.22))
+                    frame.via_array(risers[key], device.middle, "m2", "m4", columns=columns, rows=2)
                 middles.setdefault(key, []).append(side * device.middle)
                 sinks[key] = device
             strips.append(strip)
@@ -623,9 +624,10 @@ def draw_sinks(top, at):
     # risers from the axis to the tail rows
     frame = Frame(top)
     for key, x in risers.items():
-        frame.vwire("m4", x, min(middles[key] + [0.0]), max(middles[key] + [0.0]), RISER)
+        frame.vwire("m4", x, min(middles[key] + [0.0]), max(middles[key] + [0.0]), RISER[key])
         if key != "XMT1":
-            frame.via_array(x, 0.0, "m3", "m4", columns=5, rows=5)
+            columns = int((RISER[key] - 0.32) / (CUT + 0.29))
+            frame.via_array(x, 0.0, "m3", "m4", columns=columns, rows=5)
     frame.vwire("m4", at.vctrl, -at.vctrl_y, at.vctrl_y)
     frame.vwire("m3", at.vdd, -at.ntap - 0.5, at.ntap + 0.5, SPINE)
     return sinks
@@ -841,6 +843,14 @@ def draw_supply(top, at):
     bottom, high = -at.strips[-1][-1] - TIE - 2.4 - TOP_CUT, at.strips[1][-1] + TIE + 2.4 + TOP_CUT
     frame.rect("topmetal1", 0.0, bottom, VSS_TRUNK, high)
     frame.label("topmetal1", VSS_TRUNK / 2, 0.0, "vss")
+
+    # topmetal1 over the vdd straps and trunk, clear of the vss plate
+    x_plate = VSS_TRUNK + 2 * TOP_CUT + 1.64
+    y_plate = at.strips[1][0] - 0.4 - 1.64
+    frame.rect("topmetal1", x_plate, -y_plate, x_trunk, y_plate)
+    for side in (1, -1):
+        top_cuts(Frame(top, flip=side), x_plate, x_trunk, at.pmos - 1.0, min(at.ntap + 0.9, y_plate))
+    top_cuts(frame, x_trunk - VDD_TRUNK, x_trunk, -at.pmos + 1.0, at.pmos - 1.0, step=1)
 
 
 def build(name):
