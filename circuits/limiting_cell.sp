@@ -7,12 +7,8 @@
 * ----------------------------------------------------------------------------
 * Stage 1, inputs to n1
 * ----------------------------------------------------------------------------
-* Every offset of the input cell passes through this cell's gain, so its
-* pairs are narrower than the first cell's later pairs. They give back
-* 1.2 dB, of which the channel had 2.7 dB to spare at ss_hot, and lighten
-* the input cell's output node.
-XMP1a   n1n    inp    tail1  vss    sg13_lv_nmos w=28u   l=0.13u  ng=8        ; 41 uA/um, light load on the input cell's output
-XMP1b   n1p    inn    tail1  vss    sg13_lv_nmos w=28u   l=0.13u  ng=8        ; 41 uA/um, light load on the input cell's output
+XMP1a   n1n    inp    tail1  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
+XMP1b   n1p    inn    tail1  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
 
 * Every tail keeps the 5 um finger of the vbn diode. A copy with 10 um
 * fingers runs about 30 % above its width ratio in this kit.
@@ -32,8 +28,8 @@ XML1b   tap1b  vctrl  vdd    vdd    sg13_lv_pmos w=76u   l=0.13u  ng=16       ; 
 * ----------------------------------------------------------------------------
 * Stage 2, n1 to n2
 * ----------------------------------------------------------------------------
-XMP2a   n2n    n1p    tail2  vss    sg13_lv_nmos w=24u   l=0.13u  ng=6        ; 48 uA/um, gain trimmed where little offset arises
-XMP2b   n2p    n1n    tail2  vss    sg13_lv_nmos w=24u   l=0.13u  ng=6        ; 48 uA/um, gain trimmed where little offset arises
+XMP2a   n2n    n1p    tail2  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
+XMP2b   n2p    n1n    tail2  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
 XMT2    tail2  vbn    vss    vss    sg13_lv_nmos w=1200u l=0.5u   ng=240      ; 2.3 mA, 2 uA/um, gm/ID 17.4 (nmos l0.5 tt)
 
 XRT2a   vdd    tap2a  vss           rppd         w=4u    l=1.61u  b=0         ; 122 ohm upper load
@@ -46,8 +42,8 @@ XML2b   tap2b  vctrl  vdd    vdd    sg13_lv_pmos w=72u   l=0.13u  ng=16       ; 
 * ----------------------------------------------------------------------------
 * Stage 3, n2 to the outputs (n3)
 * ----------------------------------------------------------------------------
-XMP3a   outn   n2p    tail3  vss    sg13_lv_nmos w=24u   l=0.13u  ng=6        ; 48 uA/um, gain trimmed where little offset arises
-XMP3b   outp   n2n    tail3  vss    sg13_lv_nmos w=24u   l=0.13u  ng=6        ; 48 uA/um, gain trimmed where little offset arises
+XMP3a   outn   n2p    tail3  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
+XMP3b   outp   n2n    tail3  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
 XMT3    tail3  vbn    vss    vss    sg13_lv_nmos w=1200u l=0.5u   ng=240      ; 2.3 mA, 2 uA/um, gm/ID 17.4 (nmos l0.5 tt)
 
 XRT3a   vdd    tap3a  vss           rppd         w=4u    l=1.61u  b=0         ; 122 ohm upper load

@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------------
 * Stage 1, inputs to n1
 * ----------------------------------------------------------------------------
-* Only the 50 ohm source drives this pair, so its gate area costs little
-* bandwidth and it is made long rather than wide, since its drain width loads
-* n1. At l=0.36u the kit's 2 nm length shift is negligible, and the pair's
-* share of the input offset is 1.0 mV sigma against 1.6 mV at 48u x 0.26u.
-XMP1a   n1n    inp    tail1  vss    sg13_lv_nmos w=80u   l=0.36u  ng=20       ; 14 uA/um, 28.8 um2, 2 nm of L is 0.6 %
-XMP1b   n1p    inn    tail1  vss    sg13_lv_nmos w=80u   l=0.36u  ng=20       ; 14 uA/um, 28.8 um2, 2 nm of L is 0.6 %
+* Only the 50 ohm source drives this pair, so it is twice as long and three
+* times the area of the pairs behind it. Its share of the input offset falls
+* from 3.4 mV to 1.5 mV sigma, since the kit's 2 nm length shift is 0.8 % of
+* current at l=0.26u against 1.5 % at l=0.13u.
+XMP1a   n1n    inp    tail1  vss    sg13_lv_nmos w=48u   l=0.26u  ng=12       ; gm/ID 8.4, 24 uA/um, fT 13 GHz, 12.5 um2 (nmos l0.26 tt)
+XMP1b   n1p    inn    tail1  vss    sg13_lv_nmos w=48u   l=0.26u  ng=12       ; gm/ID 8.4, 24 uA/um, fT 13 GHz, 12.5 um2 (nmos l0.26 tt)
 
 * Every tail keeps the 5 um finger of the vbn diode. A copy with 10 um
 * fingers runs about 30 % above its width ratio in this kit.
@@ -32,11 +32,8 @@ XML1b   tap1b  vctrl  vdd    vdd    sg13_lv_pmos w=76u   l=0.13u  ng=16       ; 
 * ----------------------------------------------------------------------------
 * Stage 2, n1 to n2
 * ----------------------------------------------------------------------------
-* With a stage gain near 2, this pair's offset reaches the input almost
-* undivided. At l=0.2u the length shift is 1 % of L, and the larger gate
-* halves its share of the channel offset for 0.2 GHz of bandwidth.
-XMP2a   n2n    n1p    tail2  vss    sg13_lv_nmos w=48u   l=0.2u   ng=12       ; 24 uA/um, 9.6 um2, 2 nm of L is 1 %
-XMP2b   n2p    n1n    tail2  vss    sg13_lv_nmos w=48u   l=0.2u   ng=12       ; 24 uA/um, 9.6 um2, 2 nm of L is 1 %
+XMP2a   n2n    n1p    tail2  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
+XMP2b   n2p    n1n    tail2  vss    sg13_lv_nmos w=32u   l=0.13u  ng=8        ; gm/ID 8.4, 36 uA/um, fT 33 GHz (nmos l0.13 tt)
 XMT2    tail2  vbn    vss    vss    sg13_lv_nmos w=1200u l=0.5u   ng=240      ; 2.3 mA, 2 uA/um, gm/ID 17.4 (nmos l0.5 tt)
 
 XRT2a   vdd    tap2a  vss           rppd         w=4u    l=1.61u  b=0         ; 122 ohm upper load
@@ -63,11 +60,10 @@ XML3b   tap3b  vctrl  vdd    vdd    sg13_lv_pmos w=72u   l=0.13u  ng=16       ; 
 * ----------------------------------------------------------------------------
 * Feedback transconductor, n3 sensed, n1 driven
 * ----------------------------------------------------------------------------
-* This cell's output carries a tenth of the second cell's offset, so its
-* pair is wider than there. The larger K gives back 0.6 dB of gain and
-* widens the channel by 0.25 GHz. The cell peaks 0.8 dB at ff, 1.32 V, 125 C.
-XMFa    n1p    outp   tailf  vss    sg13_lv_nmos w=6u    l=0.13u  ng=2        ; 14 uA/um, 1.5 times the transconductance of cell 2's pair
-XMFb    n1n    outn   tailf  vss    sg13_lv_nmos w=6u    l=0.13u  ng=2        ; 14 uA/um, 1.5 times the transconductance of cell 2's pair
+* The pair sees the whole offset of the cell's output, up to 0.2 V in cell
+* 2, so it runs at gm/ID 10 rather than 14 and stays linear past 0.25 V.
+XMFa    n1p    outp   tailf  vss    sg13_lv_nmos w=4u    l=0.13u  ng=2        ; gm/ID 10, 21 uA/um, gm 0.8 mS (nmos l0.13 tt)
+XMFb    n1n    outn   tailf  vss    sg13_lv_nmos w=4u    l=0.13u  ng=2        ; gm/ID 10, 21 uA/um, gm 0.8 mS (nmos l0.13 tt)
 XMTF    tailf  vbn    vss    vss    sg13_lv_nmos w=75u   l=0.5u   ng=15       ; 150 uA fixed part, 2 uA/um (nmos l0.5 tt)
 
 * adaptive source

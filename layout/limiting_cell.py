@@ -30,8 +30,8 @@ OUTPUT = Path("build/gds")
 # ----------------------------------------------------------------------------
 #           instance   device   w (um)   l (um)    ng
 SIZES = {
-    "XMP1a": ("nmos",     28,     0.13,      8),
-    "XMP1b": ("nmos",     28,     0.13,      8),
+    "XMP1a": ("nmos",     32,     0.13,      8),
+    "XMP1b": ("nmos",     32,     0.13,      8),
     "XMT1":  ("nmos",   1200,     0.5,     240),
     "XRT1a": ("rppd",      4,     1.475,     1),
     "XRB1a": ("rppd",      4,     2.21,      1),
@@ -39,8 +39,8 @@ SIZES = {
     "XRT1b": ("rppd",      4,     1.475,     1),
     "XRB1b": ("rppd",      4,     2.21,      1),
     "XML1b": ("pmos",     76,     0.13,     16),
-    "XMP2a": ("nmos",     24,     0.13,      6),
-    "XMP2b": ("nmos",     24,     0.13,      6),
+    "XMP2a": ("nmos",     32,     0.13,      8),
+    "XMP2b": ("nmos",     32,     0.13,      8),
     "XMT2":  ("nmos",   1200,     0.5,     240),
     "XRT2a": ("rppd",      4,     1.61,      1),
     "XRB2a": ("rppd",      4,     2.41,      1),
@@ -48,8 +48,8 @@ SIZES = {
     "XRT2b": ("rppd",      4,     1.61,      1),
     "XRB2b": ("rppd",      4,     2.41,      1),
     "XML2b": ("pmos",     72,     0.13,     16),
-    "XMP3a": ("nmos",     24,     0.13,      6),
-    "XMP3b": ("nmos",     24,     0.13,      6),
+    "XMP3a": ("nmos",     32,     0.13,      8),
+    "XMP3b": ("nmos",     32,     0.13,      8),
     "XMT3":  ("nmos",   1200,     0.5,     240),
     "XRT3a": ("rppd",      4,     1.61,      1),
     "XRB3a": ("rppd",      4,     2.41,      1),
@@ -68,20 +68,11 @@ SIZES = {
     "XMAF":  ("nmos",     65,     0.5,      13),
 }
 
-# The first cell of the channel has its own pairs and feedback device
-# (circuits/limiting_cell_input.sp).
+# The first cell of the channel differs only in its input pair, which the
+# 50 ohm source alone drives (circuits/limiting_cell_input.sp).
 VARIANTS = {
     "limiting_cell":       {},
-    "limiting_cell_input": {
-        "XMP1a": ("nmos",     80,     0.36,     20),
-        "XMP1b": ("nmos",     80,     0.36,     20),
-        "XMP2a": ("nmos",     48,     0.2,      12),
-        "XMP2b": ("nmos",     48,     0.2,      12),
-        "XMP3a": ("nmos",     32,     0.13,      8),
-        "XMP3b": ("nmos",     32,     0.13,      8),
-        "XMFa":  ("nmos",      6,     0.13,      2),
-        "XMFb":  ("nmos",      6,     0.13,      2),
-    },
+    "limiting_cell_input": {"XMP1a": ("nmos", 48, 0.26, 12), "XMP1b": ("nmos", 48, 0.26, 12)},
 }
 
 # ----------------------------------------------------------------------------
