@@ -429,3 +429,90 @@ Both cases are listed in signoff/pending. The load PMOS is also out of
 triode at 125 C at ss_cold_hv_bcs and ff_hot_lv (its overdrive less its
 drain-source voltage is -0.032 V and -0.058 V), as at ff_cold, which
 budget_load_margin lists.
+
+7. Faults of the drawn channel
+==============================
+
+The channel with both cells drawn was read again, netlists, benches, layout
+script, finger merge and model, and the drawn cells were extracted once more
+with wiring resistance. Seven faults were shown, each by a run, and the
+following table gives each with the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Capacitance-only extraction hid the supply, ground and tail wiring.
+       On Magic's RC netlists the channel gave 23.73 dB and 2.32 GHz at
+       ss_hot, below both rows, and 22.65 dB at ss_cold. vdd reached each
+       half through a 0.6 um Metal3 spine and single cuts, and every tail
+       source sat about 23 mV above the vss pin.
+     - blocker
+     - Metal2 to Metal5 straps with rows of cuts over every load-top row
+       and tie strip, Topmetal1 plates for vss and vdd, tail risers sized to
+       their current, via arrays at every tail junction and resistor head.
+       Section 8 gives the split of the loss and the figures after.
+     - signoff/limiting_cell_rc.toml (rc_gain_input, rc_gain_cell at every
+       corner), and make rc-compare, recorded in the README
+   * - 18
+     - vdd entered on one half's side, so the halves' drops differed by
+       15 mV and the cell outputs carried +12 mV (mid1) to +67 mV (output)
+       of offset with no mismatch.
+     - major
+     - vdd enters on Metal5 and vss on Topmetal1, both on the axis, and
+       each half has its own identical strap.
+     - rc_offset_input and rc_offset_cell at most 2 mV on the RC netlists,
+       and the fault vdd_single_stack, which they catch
+   * - 19
+     - The drift row holds at each process and supply corner, but ss ran
+       only at 1.08 V. At ss_cold and 1.32 V the channel drifts 2.09 dB, and
+       only 1 of 30 samples stays within 1.5 dB.
+     - blocker
+     - Not fixed. Four attempts (doc/failures.rst, section 9) showed that
+       the replica's sink is only part of the cause, and that the tails'
+       drain-induced threshold shift and the pedestal's rppd spread carry
+       the rest.
+     - gain_drift_supply (locked) and drift_mismatch_supply, both in
+       signoff/pending
+   * - 20
+     - The vertical eye hid the timing cost of the offset. In the 30
+       samples at ss_cold the duty-cycle distortion was over 5 % of the unit
+       interval in 12 and over 10 % in 2 (worst 15.1 %, sample 12).
+     - major
+     - scripts/eye_post.py prints the distortion and the horizontal width
+       at the centre line. The random offset was cut to 125.6 mV three
+       sigma in a further attempt, which the law could not follow, so the
+       offset stays as it was.
+     - dcd at every corner, and dcd_mismatch (29 of 30 at 10 % or less),
+       listed in signoff/pending
+   * - 21
+     - The cell bench loaded cell 2 with a third limiting cell (32 um pair)
+       where the channel loads it with the output stage (60 um pair).
+     - minor
+     - Cell 2 drives the output stage and its 150 fF per side.
+     - cell (cell_stability, feedback_k)
+   * - 22
+     - ctrl took the load threshold from a 1 um single-finger probe and cell
+       and tempsweep from 4 um fingers. ctrl and loop fed iref from a fixed
+       1.2 V, above the 1.08 V supply.
+     - minor
+     - One probe, a load device read by extrapolation at peak gm
+       (benches/load_probe.inc), and iref fed from the corner's supply in
+       every bench.
+     - ctrl (load_overdrive, iref_headroom_v, 0.335 V at ss_cold), cell,
+       tempsweep
+   * - 23
+     - The model was compared only at the 36 points it was fitted on, and
+       from the cells' gates, so an over-fitted surface or a wrong input
+       capacitance went unseen.
+     - minor
+     - Nine points the fit never uses (12, 62 and 112 C, at the law and
+       45 mV either side) and a comparison from the 50 ohm source's EMF.
+     - model (model_gain as the worst of the fitted, unseen and EMF
+       comparisons)

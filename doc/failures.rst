@@ -258,7 +258,46 @@ output-stage input at ss_cold. Three attempts were made, each in a
 The second attempt stands. What is left is spread over the later pairs of
 both cells and the input cell's own first pair, and each further halving of
 a pair's offset quadruples its gate area, which the node before it must
-drive. The figure of the CI run is kept in signoff/pending.
+drive.
+
+Three more attempts were made once the specification was built, with a
+linear sensitivity deck (each device shifted by its kit sigma, read at the
+output-stage input at ss_cold) beside the mismatch runs. Its baseline was
+169.5 mV three sigma, 4.03 GHz and 26.68 dB at ss_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Attempt
+     - Change
+     - Three sigma, and what it cost
+   * - 4
+     - The input cell's second pair 48u by 0.2u. Each stage gains only about
+       1.9, so this pair's length shift reached the input almost undivided.
+     - 154.3 mV (linear), 3.81 GHz. The third pair at 0.2u as well raised
+       the gain faster than it cut the offset.
+   * - 5
+     - The input cell's first pair 64u, 72u or 96u by 0.26u.
+     - 170.1 to 171.4 mV (linear), since the gain rose as fast as the
+       input-referred offset fell. Rejected.
+   * - 6
+     - The input cell's first pair 80u by 0.36u, its second pair 48u by
+       0.2u and its feedback pair 6u, with the second cell's pairs at 28u,
+       24u and 24u.
+     - 125.6 mV on the extracted cells (119.0 mV on the schematic), 3.37 GHz
+       at ss_hot, and 29 of 30 eye samples at 10 % duty-cycle distortion or
+       less (worst 10.08 %, sample 6). Rejected, because gain_drift rose to
+       1.545 dB at ff_cold
+       (tempsweep, extracted). The new cells lose more gain from 0 C to
+       125 C at every corner (1.19 to 1.55 dB against 0.56 to 0.88 dB),
+       and the law cannot be made steeper. Its cold end is held by the
+       op-amp's output range at ss (35.6 mV of margin) and its hot end by
+       the load overdrive at ff (0.072 V against 0.05 V).
+
+The cells stay at the second attempt's sizes, and the figure of the
+sign-off run is kept in signoff/pending with the duty-cycle distortion that
+the same offset causes.
 
 7. Channel model
 ================
@@ -292,3 +331,145 @@ and the long PRBS runs of ``make model-prbs``.
        of the pattern and shrank the step to under a femtosecond.
      - The PRBS deck runs with gear, as the sign-off runs do, and a run takes
        about two minutes.
+
+8. Supply network of the drawn cells
+====================================
+
+The following failures were met while the supply, ground and tail wiring of
+both cells was redrawn. Each figure is the channel's ac at ss_hot
+(``signoff sim signoff/anslim.toml ac -D netlists=...``) on Magic's RC
+netlists, against 26.69 dB and 3.55 GHz on the capacitance-only ones,
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first RC extraction gave 23.73 dB and 2.32 GHz, with the lowest
+       tail drain at 0.106 V.
+     - vdd reached each half through one via stack and a 0.6 um Metal3
+       spine, and every tail source sat about 23 mV above the vss pin.
+     - Metal2 to Metal5 straps with cut rows over every load-top row and tie
+       strip, Topmetal1 plates for vss and vdd, and both pins on the axis.
+       Gain rose to 25.02 dB.
+   * - With the supply fixed, the lowest tail drain fell to 0.082 V.
+     - The tails now carried their full current through 0.3 um risers and
+       single cuts at every junction.
+     - Risers 3 to 5 um wide by tail current, via arrays at every row and at
+       the axis, and Metal3 over each drain strap.
+   * - LVS of the input cell found its tails shorted to vdd.
+     - The new Metal3 over a tail row crossed the pull-up's vdd spine, which
+       only the input cell's longer rows reach.
+     - Every strap is drawn last and broken around what already crosses its
+       layer.
+   * - DRC found Via1 cuts 0.185 um wide in the new cut rows.
+     - Cut centres off the 5 nm grid were snapped edge by edge.
+     - Cut centres are snapped before the cut is drawn.
+   * - The tail wiring alone still cost 0.64 dB (make rc-split).
+     - Each pair half reached the node that both halves share through one
+       cut a source stripe, which degenerates that half alone.
+     - Three cuts a stripe on a 1.6 um source strap, and a Metal3 plate from
+       each half's strap to the axis.
+   * - The signal wiring alone added 0.58 dB and took 2.1 % of bandwidth.
+     - One Via1 cut at each resistor head put 9 ohm in series with every
+       280 ohm load.
+     - A row of cuts across each head and 0.6 um load wires.
+   * - The copy with every wire shorted gave 0.28 dB less than the
+       capacitance-only netlist (rc-split, none).
+     - Magic's RC netlist sets postsim=1 on each rppd, so the kit leaves out
+       the head contacts that the extraction is expected to hold.
+     - None needed. The split reads each group against that copy, and the
+       comparison reads the whole RC netlist against the capacitance-only
+       one.
+   * - The offset attempts of section 6 moved gain_drift to 1.545 dB at
+       ff_cold once merged (tempsweep, extracted).
+     - No bench of the law was run on the new cells before they were
+       merged.
+     - The cells went back to the second attempt's sizes (0.88 dB), and a
+       change of the cells now reruns tempsweep at the four corners.
+
+9. Gain law at both supply ends
+===============================
+
+The locked row gain_drift_supply runs tempsweep at tt, ss_cold and ff_cold,
+each at 1.08 V and 1.32 V. The channel drifts 2.09 dB at ss_cold and 1.32 V
+on the extracted cells. Four attempts were made, each with ``signoff sim``
+tempsweep at the six points, and none met the row with every other row held.
+The figures are the drift at 1.08 V and 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 36
+
+   * - Attempt
+     - Change
+     - tt, ss_cold, ff_cold
+     - Cost
+   * - 1
+     - Replica 4.5u wide at 90 uA (20 uA/um) from a cascoded vbp copy
+       through a local mirror, the sink and the pedestal cascoded, G 9.45
+       and the pedestal refitted to the typical law.
+     - 0.16/0.98, 1.39/2.15, 0.89/1.26
+     - The load overdrive at ff, 125 C fell to 0.043 to 0.047 V against
+       0.05 V.
+   * - 2
+     - The replica sink a cascoded copy of vbn, G swept from 5.2 to 10.4
+       with the pedestal set to hold the ff overdrive at 125 C at 0.056 V,
+       G 8.7 kept.
+     - 0.32/1.16, 1.46/2.17, 0.94/1.31
+     - The locked corners drifted 1.46 dB (from 0.77 dB), and the ff_cold
+       load margin fell to -0.089 V.
+   * - 3
+     - The same circuit with the law aimed at the lowest worst drift (G 11.7).
+     - 0.86/0.46, 0.84/1.70, 1.65/1.56
+     - gain_drift failed at ff_cold, and the ff overdrive at 125 C fell to
+       0.002 V.
+   * - 4
+     - Every tail at l=1u and twice the width, the vbn diode 900u by 1u and
+       the replica sink 60u by 1u (schematic).
+     - 0.56/0.56, 0.40/1.37, 1.09/0.85
+     - The output stage's l=0.5u tail, fed from the longer diode, carried
+       1.8 mA instead of 4 mA, so the channel fell to 23.16 dB at ss_hot.
+
+The replica's sink was only part of the cause. At a fixed vdd less vctrl the
+channel's gain rises 3.0 to 3.8 dB from 1.08 V to 1.32 V, and with ideal tail
+currents it does not move, so the tails' drain-induced threshold shift
+carries it (their current rises 16 % at l=0.5u and 13 % at l=1u from 0.4 V
+to 0.6 V of drain voltage). The law's process spread also doubles what the
+cells can take, since the pedestal's rppd spread moves vdd less vctrl by
+0.26 V between ss and ff against about 0.12 V that the cells want. Ideal
+tests met the row with tail and replica currents held independent of the
+supply and a law 0.4 mV/K steeper. The fix left is a vbn reference copy held
+at the tails' drain voltage by a loop, centred on its 1.08 V current, with a
+pedestal current that follows 1/R of the rppd. The row stays in
+signoff/pending with its figure.
+
+10. Duty-cycle distortion and the model
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Over the 30 eye samples at ss_cold the duty-cycle distortion reached
+       15.1 % (sample 12) and 11.3 % (sample 28) of the unit interval, while
+       every vertical opening stayed at 99.5 % or more (eye, 30 samples).
+     - The random offset at the output-stage input moves the crossings of
+       the centre line. The nominal channel gives 0.04 %.
+     - The systematic part was removed with the supply on the axis. The
+       random part needs the offset cut of section 6, which the law did not
+       allow, so dcd_mismatch stays in signoff/pending.
+   * - The model missed the transistors by 0.38 dB from the 50 ohm source's
+       EMF at ss_hot, against 0.25 dB from the pins at the same point (model
+       bench).
+     - A single input capacitor cannot follow the extra loss of the input
+       pair's Miller load through 50 ohm.
+     - None needed against the 1 dB row. The model's input is one
+       capacitor, fitted from the source response, and the bench compares
+       from the EMF on every point.

@@ -771,8 +771,8 @@ def cut_row(frame, layer, spans, y):
 
 
 def strap(top, side, x0, x1, y):
-    """Metal2 to metal5 over a metal1 strip centred on y, from x0 to x1,
-    in the frame of one half. Returns the metal4 spans."""
+    """Metal2 to metal4 over a metal1 strip centred on y, from x0 to x1, in
+    the frame of one half, with cuts up to the metal5 that covers it."""
     frame = Frame(top, flip=side)
     low, high = sorted((side * (y - 0.25), side * (y + 0.25)))
     spans = {"m1": [(x0, x1)]}
@@ -783,8 +783,7 @@ def strap(top, side, x0, x1, y):
             frame.rect(metal, left, y - 0.25, right, y + 0.25)
     for index, (lower, upper) in enumerate(zip(("m1", "m2", "m3"), ("m2", "m3", "m4"))):
         cut_row(frame, f"via{index + 1}", overlaps(spans[lower], spans[upper]), y)
-    cut_row(frame, "via4", overlaps(spans["m4"], spans["m4"]), y)
-    return spans["m4"]
+    cut_row(frame, "via4", spans["m4"], y)
 
 
 def top_cuts(frame, x0, x1, y0, y1, step=2):

@@ -28,6 +28,20 @@ the offset that the second cell's output carries. Both cells are drawn by
 layout/limiting_cell.py from the kit's PCells, and the channel is simulated
 with their extracted netlists.
 
+Each cell's supply and ground enter on its axis of symmetry, vdd on Metal5 at
+the right edge and vss on Topmetal1 at the left, and each half has its own
+identical strap. vdd runs on Metal2 to Metal5 over the load-top row of each
+half, with a row of cuts at every layer change, and a Topmetal1 plate covers
+the vdd straps and trunk. Every tie strip of the tail banks carries Metal2 to
+Metal5 and Topmetal1, joined to a 25 um Topmetal1 plate on the left edge, so
+the tail sources sit under 1 mV above the vss pin at 125 C. The tail risers
+are 3 to 5 um of Metal4 with via arrays at every junction, each pair half
+reaches the shared tail node through three cuts a source stripe, and every
+load resistor head has a row of cuts across its width. The straps are sized
+against the current densities of the kit's process specification (section
+2.15), given for 105 C and halved here for 125 C (1 mA/um on Metal2 to
+Metal5, 0.2 mA a cut).
+
 vctrl comes from a PTAT sensor (two weak-inversion PMOS at a 1:8 current
 density) and a two-stage Miller op-amp wired as a summing amplifier. The
 amplifier adds the scaled sensor difference, less a pedestal current, to the
@@ -170,14 +184,19 @@ and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ## 3. Sign-off
 
-The project needs `signoff`, the sign-off command, on PATH. It runs two
+The project needs `signoff`, the sign-off command, on PATH. It runs three
 configurations. signoff/anslim.toml runs every bench at each locked corner,
 with a fixed-seed mismatch run where a row asks for one, and holds each figure
 to the locked limits in signoff/anslim.limits.toml. signoff/limiting_cell.toml
 checks the two drawn cells (DRC, LVS and capacitance extraction) and holds the
 extracted cells to the locked limits in signoff/limiting_cell.limits.toml. Its
 planted faults are a layout slip caught by LVS and a circuit slip caught by the
-cell bench. The channel's configuration plants two more, a load replica of the
+cell bench. signoff/limiting_cell_rc.toml extracts the same GDS with wiring
+resistance and holds each cell's gain to no more than 0.3 dB below the lowest
+figure of its capacitance-only netlist over the corners, and each cell's
+nominal output offset to 2 mV. Its planted fault is a supply slip, the lower
+half's load tops reaching Metal5 through one via stack, caught by the offset
+row. The channel's configuration plants two more, a load replica of the
 wrong length, which shifts the gain law that the model is fitted to and is
 caught by gain_drift, and a squelch released one count early, caught by the
 sequencer's bench. The last line of each run is its verdict, and only SIGNOFF PASS is
@@ -224,6 +243,9 @@ Other targets are listed in the following table.
 | `make rtl` | Icarus image of the sequencer for d_cosim |
 | `make layout` | both limiting cells as GDS in build/gds (never committed) |
 | `make extract` | Magic's netlists in build/extracted and the merged ones in build/merged |
+| `make extract-rc` | Magic's RC netlists in build/extracted_rc |
+| `make rc-split` | the channel's ac at one corner with the wiring of one net group at a time, `CORNER=ss_hot` |
+| `make rc-compare` | the channel's ac and tempsweep rows at every corner on both netlists of the cells, about 25 minutes on 4 cores |
 | `make layout-plot` | build/limiting_cell.png from the drawn cell |
 | `make flow` | the sequencer through the OpenROAD flow in build/flow, about 2 minutes on 2 cores |
 | `make model-prbs` | PRBS15 eyes on the model at tt, ss_hot and ss_cold from 5 to 20 Gb/s, about 25 minutes on 3 cores |
