@@ -5,6 +5,7 @@ LAYOUT_CELLS := limiting_cell limiting_cell_input
 LAYOUT_PNG   := build/limiting_cell.png
 RC_COPIES    := all none vdd vss tails gates signal
 RC_JOBS      ?= 4
+RC_CONFIG    := signoff/rc/anslim_rc.toml
 
 .PHONY: layout extract extract-rc rc-split rc-compare layout-plot
 
@@ -34,14 +35,14 @@ rc-split: extract extract-rc
 	@for copy in merged $(RC_COPIES); do \
 	    netlists=rc_split/$$copy; [ $$copy = merged ] && netlists=merged; \
 	    echo "rc-split: $$copy at $(CORNER)"; \
-	    signoff sim $(CONFIG) ac -D netlists=$$netlists --corner $(CORNER) --samples 0 -j 1 \
+	    signoff sim $(RC_CONFIG) ac -D netlists=$$netlists --corner $(CORNER) --samples 0 -j 1 \
 	        --out build/rc_split_runs/$$copy.$(CORNER) | grep -E '^row (gain|bandwidth|tail_headroom),' || exit 1; \
 	done
 
 # The channel's ac and tempsweep rows on both netlists of the drawn cells
 rc-compare: extract extract-rc
 	signoff sim $(CONFIG) ac tempsweep --samples 0 -j $(RC_JOBS) --out build/rc_compare/c
-	signoff sim $(CONFIG) ac tempsweep -D netlists=extracted_rc --samples 0 -j $(RC_JOBS) --out build/rc_compare/rc
+	signoff sim $(RC_CONFIG) ac tempsweep -D netlists=extracted_rc --samples 0 -j $(RC_JOBS) --out build/rc_compare/rc
 	$(PYTHON) -m scripts.rc_compare build/rc_compare/c/spec/values.csv build/rc_compare/rc/spec/values.csv
 
 layout-plot: layout
