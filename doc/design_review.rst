@@ -483,7 +483,7 @@ following table gives each with the row or run that now covers it.
    * - 20
      - The vertical eye hid the timing cost of the offset. In the 30
        samples at ss_cold the duty-cycle distortion was over 5 % of the unit
-       interval in 12 and over 10 % in 2 (worst 15.1 %, sample 12).
+       interval in 12 and over 10 % in 2 (worst 15.2 %, sample 12).
      - major
      - scripts/eye_post.py prints the distortion and the horizontal width
        at the centre line. The random offset was cut to 125.6 mV three

@@ -135,12 +135,41 @@ against 52 mV here (doc/design_review.rst, section 5). No sample failed.
 | drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.17 dB (sample 30) | tt |
 | drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.24 dB (sample 3) | ff_cold |
 
+The channel's rows that the wiring moves were run on both netlists of the
+drawn cells, the capacitance-only ones that sign-off uses and Magic's RC
+netlists, with `make rc-compare` on commit 29b55c7 (the RC netlists hold one
+instance a finger, so this is not a CI run). They agree within 0.3 dB and
+5 % at every corner, as the following table shows.
+
+| Row | At | C only | RC | RC less C |
+|---|---|---|---|---|
+| gain | tt | 28.08 dB | 28.15 dB | +0.07 dB |
+| gain | ss_hot | 26.69 dB | 26.70 dB | +0.01 dB |
+| gain | ss_cold | 27.46 dB | 27.58 dB | +0.13 dB |
+| gain | ff_cold | 28.88 dB | 28.94 dB | +0.07 dB |
+| bandwidth | tt | 4.174 GHz | 4.011 GHz | -3.9 % |
+| bandwidth | ss_hot | 3.506 GHz | 3.388 GHz | -3.4 % |
+| bandwidth | ss_cold | 3.632 GHz | 3.505 GHz | -3.5 % |
+| bandwidth | ff_cold | 4.882 GHz | 4.661 GHz | -4.5 % |
+| gain_drift | tt | 0.557 dB | 0.588 dB | +0.03 dB |
+| gain_drift | ss (both) | 0.770 dB | 0.884 dB | +0.11 dB |
+| gain_drift | ff_cold | 0.883 dB | 0.917 dB | +0.03 dB |
+| gain_drift_supply | tt, 1.08 V | 0.278 dB | 0.237 dB | -0.04 dB |
+| gain_drift_supply | tt, 1.32 V | 1.157 dB | 1.182 dB | +0.02 dB |
+| gain_drift_supply | ss_cold, 1.32 V | 2.092 dB | 2.120 dB | +0.03 dB |
+| gain_drift_supply | ff_cold, 1.08 V | 0.926 dB | 0.930 dB | +0.00 dB |
+
+Before the supply network was redrawn the RC netlists gave 23.73 dB and
+2.32 GHz at ss_hot. doc/design_review.rst, section 8, splits that loss by net
+group and gives the split after the redraw.
+
 The crossed corners (ss at 1.32 V and 0 C, ff at 1.08 V and 125 C, each with
-both sets of passives) were run once outside CI with `make crossed`. Every
-block worked there, and two rows were missed, gain_drift at ss, 1.32 V (2.09
-dB) and load_overdrive at ff, 1.08 V, 125 C (0.037 V), both from the load
-replica's supply dependence. They are listed in signoff/pending and described
-in doc/design_review.rst, section 6.
+both sets of passives) were run once outside CI with `make crossed`, before
+the supply network was redrawn. Every block worked there, and two rows were
+missed, gain_drift at ss, 1.32 V (2.09 dB) and load_overdrive at ff, 1.08 V,
+125 C (0.037 V), both from the law's supply dependence. The first is now the
+locked row gain_drift_supply, and both are listed in signoff/pending and
+described in doc/failures.rst, section 9.
 
 Long PRBS15 eyes on the model, with 50 mVpp through 50 ohm and vctrl at the
 corner's control law, are listed in the following table as the opening in
