@@ -151,12 +151,18 @@ corners of sign-off combine them as section 4 lists.
 =============================
 
 The characteristics below are those of the sign-off in the CI run on commit
-7a579e2, which also drew every plot of this datasheet, at four corners: tt
+d250720, which also drew every plot of this datasheet, at four corners: tt
 (1.20 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, 0 C) and ff_cold
 (1.32 V, 0 C), with the worst-case passives at the slow corners and the best-
 case ones at the fast corner. Both limiting cells are simulated from their
-extracted layout, and the output stage, the control path and the bias from
-their schematics with the kit's junction areas and estimated wire loads. Rows
+capacitance-only extraction with equal fingers joined, and the output stage,
+the control path and the bias from their schematics with the kit's junction
+areas and estimated wire loads. The cells' RC netlists, which hold the
+resistance of every wire and via, are held to the same gain and to a nominal
+offset of 2 mV by their own configuration in the same run, and the channel's
+gain, bandwidth and drift on them agree with the capacitance-only figures
+within 0.3 dB and 5 % at every corner (make rc-compare on commit 29b55c7,
+recorded in the README). Rows
 over mismatch run 30 fixed-seed samples. Each row gives its limit, its worst
 figure with the corner where it was found, and where the figure comes from.
 
@@ -178,16 +184,22 @@ smallest opening is the typical corner's own, so the two plots are the same.
 The offset is untrimmed and DC coupling carries it to the output. Its three
 sigma at the output-stage input misses the project's own 110 mV row, as
 signoff/pending records, while every mismatch row of the specification holds
-in all 30 samples.
+in all 30 samples. The same offset moves the crossings of the eye's centre
+line. With no mismatch the duty-cycle distortion is 0.03 to 0.04 % of the
+unit interval at every corner, and over the 30 samples at ss_cold it exceeds
+10 % in 2 (15.2 % in sample 12 and 11.4 % in sample 28), so the project's
+row dcd_mismatch (29 of 30) is missed and listed.
 
-The crossed corners (ss at 1.32 V and 0 C, ff at 1.08 V and 125 C, each with
-both sets of passives) were run once outside CI with ``make crossed`` on the
-same circuits and drawn cells, as the design review records in its section 6.
-There the gain drifts 2.09 dB at ss, 1.32 V with worst-case passives, against
-the 1.5 dB of gain_drift, and the load overdrive falls to 0.037 V at ff, 1.08
-V, 125 C with best-case passives, against 0.05 V. Both come from the load
-replica's sink, whose current follows the supply, and both are listed in
-signoff/pending.
+The drift row holds at each process and supply corner, so the locked row
+gain_drift_supply runs tempsweep at tt, ss_cold and ff_cold at both 1.08 V and
+1.32 V. It is met at five of the six points and missed at ss_cold and 1.32 V,
+where the channel drifts 2.09 dB, and only 1 of 30 mismatch samples there
+stays within 1.5 dB. The tails' drain-induced threshold shift lifts the gain
+with the supply beside the law's own supply term, and four attempts on the
+law and the tails did not meet the row with every other row held
+(doc/failures.rst, section 9). Both rows are listed in signoff/pending. At ff,
+1.08 V and 125 C with best-case passives the load overdrive falls to 0.041 V
+against 0.05 V (ctrl, outside CI), also listed.
 
 5. Power-down and wake-up
 =========================
@@ -235,7 +247,7 @@ behavioural model of the blocks it wakes, and by a reset test that counts any
 unknown output as a failure. Both ended with no failure. It is placed and
 routed by the kit's stock OpenROAD flow (flow/) at 100 MHz with a 5 % derate,
 timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the
-CI run on commit 7a579e2 the worst setup slack is 6.98 ns, the worst hold
+CI run on commit d250720 the worst setup slack is 6.98 ns, the worst hold
 slack 0.099 ns at the fast library, and the router leaves no violation. The
 flow's own LVS target fails as installed and is not run, so the sequencer's
 layout is not checked against its netlist.
@@ -252,7 +264,7 @@ threshold corner. vctrl against temperature at each corner is shown below.
 
 The gain against temperature at each corner is shown below, with the law
 working and with vctrl held at its 27 C value, from the model bench's
-transistor runs in the CI run on commit 7a579e2. Without the law the channel
+transistor runs in the CI run on commit d250720. Without the law the channel
 loses 6 to 7 dB from 0 C to 125 C, and with it 0.6 to 0.9 dB. The slow corners
 differ only in temperature, which the sweep sets, so ss_hot and ss_cold share
 one line.
@@ -266,8 +278,14 @@ Both limiting cells are drawn from the kit's PCells by layout/limiting_cell.py
 and pass DRC and LVS in sign-off. The first pair is interleaved with dummies
 at the centre, the two halves are mirrored about the horizontal axis with each
 side's loads and triode PMOS side by side, and the tails fill the rows above
-and below the core. The input cell is 9,202 um2 and the second cell 9,097 um2
-(CI run on commit 7a579e2). The output stage, the control path and the bias
+and below the core. vdd enters on Metal5 at the right edge and vss on
+Topmetal1 at the left, both on the axis, and each half has its own identical
+straps: Metal2 to Metal5 with rows of cuts over the load tops and every tie
+strip, Topmetal1 plates over both supplies, tail risers of 3 to 5 um, and a
+row of cuts across every resistor head. The straps are sized against the
+current densities of the kit's process specification (section 2.15), given
+for 105 C and halved for 125 C. The input cell is 9,389 um2 and the second
+cell 9,285 um2 (CI run on commit d250720). The output stage, the control path and the bias
 are not drawn yet, and the sequencer's routed layout is the flow's and is not
 checked by LVS. The second cell is shown below.
 
@@ -296,36 +314,49 @@ It runs the transistor blocks at 0, 27, 50, 75, 100 and 125 C, each at the
 control law's vctrl and at 30 mV and 60 mV either side of it, and once more
 with vctrl at its 27 C value. It fits each cell's response up to 5 GHz at
 every point, fits the surfaces over all points, compiles the model and runs it
-on the same grid, and prints the largest gain difference up to 5 GHz as
-model_gain. The cards of the CI run on commit 7a579e2 are committed in
-model/cards, one a corner, and ``make model-cards`` writes them again from a
-sign-off run. The model's gain is within 0.29 dB of the transistors up to 5
-GHz at every corner, and within 0.23 dB at 10 MHz, as the following table of
-that run lists.
+on the same grid. It also runs nine points that the fit never uses, at 12, 62
+and 112 C on the law and 45 mV either side, and compares the whole channel
+from the 50 ohm source's EMF, so that the model's input capacitance counts.
+model_gain is the largest gain difference up to 5 GHz over all three. The
+cards of the CI run on commit d250720 are committed in model/cards, one a
+corner, and ``make model-cards`` writes them again from a sign-off run. The
+model's gain is within 0.38 dB of the transistors up to 5 GHz at every
+corner, and within 0.24 dB at 10 MHz, as the following table of that run
+lists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 16 16 16 16 16
 
    * - Corner
      - vctrl at 27 C
-     - Error to 5 GHz
+     - Fitted points
+     - Unseen points
+     - From the EMF
      - Error at 10 MHz
    * - tt
      - 0.433 V
-     - 0.29 dB
+     - 0.30 dB
+     - 0.18 dB
+     - 0.35 dB
      - 0.23 dB
    * - ss_hot
      - 0.221 V
-     - 0.28 dB
+     - 0.30 dB
+     - 0.16 dB
+     - 0.38 dB
      - 0.23 dB
    * - ss_cold
      - 0.221 V
-     - 0.28 dB
+     - 0.30 dB
+     - 0.16 dB
+     - 0.38 dB
      - 0.23 dB
    * - ff_cold
      - 0.656 V
-     - 0.28 dB
+     - 0.29 dB
+     - 0.20 dB
+     - 0.19 dB
      - 0.12 dB
 
 The model has ports inp, inn, outp, outn, vctrl, squelch, vdd and vss, takes
@@ -339,7 +370,8 @@ rates is an extrapolation of its three-pole cells.
 
 The eye opening is given as a share of the settled swing, and a negative
 opening is a closed eye. The runs are those of ``make model-prbs`` in the
-clone of commit 7a579e2 that made the CI run.
+clone of commit 7a579e2, on the model fitted to the cells before their supply
+network was redrawn. They were not run again on this revision.
 
 .. list-table::
    :header-rows: 1

@@ -516,3 +516,118 @@ following table gives each with the row or run that now covers it.
        45 mV either side) and a comparison from the 50 ohm source's EMF.
      - model (model_gain as the worst of the fitted, unseen and EMF
        comparisons)
+
+8. Wiring resistance of the drawn cells
+=======================================
+
+The loss of case 17 was split by net group with ``make rc-split`` at ss_hot,
+which copies Magic's RC netlists of both cells and keeps the wiring
+resistance of one group at a time, every other wire shorted. The groups are
+vdd, vss, the tail nets (tail1 to tail3, tailf and the adaptive source's
+nodes), the gates (vbn, vctrl and the follower's vshift) and the signal nets
+(inputs, n1, n2, outputs and the load taps). Each copy runs the channel's ac
+bench. Magic's RC netlist sets postsim=1 on every rppd, so the kit leaves out
+the head contacts that the extraction holds, and the copy with every wire
+shorted gives 26.41 dB against 26.69 dB on the capacitance-only netlist.
+Each group is therefore read against that copy. The first table is the
+layout before the redraw (the layout script of commit c7b50dc with the cells
+of this revision), and the second is this revision's, both run on commit
+29b55c7's scripts.
+
+.. list-table:: Channel at ss_hot with one group's wiring kept, before the redraw
+   :header-rows: 1
+
+   * - Wiring kept
+     - Gain (dB)
+     - Bandwidth (GHz)
+     - Lowest tail drain (V)
+   * - none
+     - 26.41
+     - 3.556
+     - 0.123
+   * - vdd
+     - 27.29
+     - 2.671
+     - 0.074
+   * - vss
+     - 22.28
+     - 3.025
+     - 0.201
+   * - tails
+     - 22.72
+     - 3.160
+     - 0.098
+   * - gates
+     - 26.41
+     - 3.539
+     - 0.123
+   * - signal
+     - 28.47
+     - 3.631
+     - 0.100
+   * - all (Magic's RC netlist)
+     - 23.73
+     - 2.320
+     - 0.106
+   * - capacitance-only netlist
+     - 26.69
+     - 3.555
+     - 0.121
+
+The ground carried the largest gain loss, 4.1 dB, because every tail source
+sat above the pin that vbn is referred to. The tail wiring cost 3.7 dB
+through single cuts between each pair half and its tail node, which
+degenerate that half, and through thin risers that starved the far tail
+rows. vdd took a quarter of the bandwidth, since 64 to 79 mV of drop at the
+load tops pulled the load PMOS out of its law, and the single cuts at the
+resistor heads added 2 dB of load resistance. The gates carried nothing.
+
+.. list-table:: Channel at ss_hot with one group's wiring kept, this revision
+   :header-rows: 1
+
+   * - Wiring kept
+     - Gain (dB)
+     - Bandwidth (GHz)
+     - Lowest tail drain (V)
+   * - none
+     - 26.41
+     - 3.508
+     - 0.123
+   * - vdd
+     - 26.55
+     - 3.497
+     - 0.121
+   * - vss
+     - 26.35
+     - 3.498
+     - 0.125
+   * - tails
+     - 26.04
+     - 3.450
+     - 0.121
+   * - gates
+     - 26.41
+     - 3.492
+     - 0.123
+   * - signal
+     - 26.98
+     - 3.479
+     - 0.116
+   * - all (Magic's RC netlist)
+     - 26.70
+     - 3.388
+     - 0.113
+   * - capacitance-only netlist
+     - 26.69
+     - 3.506
+     - 0.121
+
+Each group now moves the gain by 0.6 dB or less and the bandwidth by 1.7 %
+or less. What is left in the tails is the contact and cut resistance
+between each pair half and the shared node, and in the signal nets the
+resistor heads' cut rows, which the kit's rppd model counts only in part on
+the capacitance-only netlist. The whole RC netlist agrees with the
+capacitance-only one within 0.02 dB and 3.4 % here, and within 0.3 dB and
+5 % at every corner (README, section 2). With only the vss wiring kept, the
+tail sources sit at most 0.3 mV above the vss pin at ss_hot, against
+17.8 mV before the redraw.

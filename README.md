@@ -34,7 +34,7 @@ identical strap. vdd runs on Metal2 to Metal5 over the load-top row of each
 half, with a row of cuts at every layer change, and a Topmetal1 plate covers
 the vdd straps and trunk. Every tie strip of the tail banks carries Metal2 to
 Metal5 and Topmetal1, joined to a 25 um Topmetal1 plate on the left edge, so
-the tail sources sit under 1 mV above the vss pin at 125 C. The tail risers
+the tail sources sit at most 0.3 mV above the vss pin at ss_hot (doc/design_review.rst, section 8). The tail risers
 are 3 to 5 um of Metal4 with via arrays at every junction, each pair half
 reaches the shared tail node through three cuts a source stripe, and every
 load resistor head has a row of cuts across its width. The straps are sized
@@ -82,58 +82,80 @@ The ports of the analog top cell are listed in the following table.
 
 ## 2. Results
 
-Every figure below is from the CI run recorded in section 5. In it both
-limiting cells are their extracted netlists (Magic's capacitance extraction,
-fingers joined as section 3 describes), while the output stage, the control
-path and the bias are schematics with the kit's junction areas and estimated
-wire loads. signoff labels every row of this configuration "on the
-schematic", and notes beside them which blocks had no layout extracted; the
-figures themselves are those of the extracted cells. The corner is the worst
-one of the locked set (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 125 C,
-ss_cold at 1.08 V and 0 C, ff_cold at 1.32 V and 0 C, with wcs passives at
-ss and bcs at ff).
+Every figure below is from the CI run recorded in section 5, on commit
+d250720. In it both limiting cells are their capacitance-only extracted
+netlists (Magic, fingers joined as section 3 describes) in the channel's
+configuration, and their RC netlists (one instance a finger, every wire and
+via resistive) in signoff/limiting_cell_rc.toml. The output stage, the
+control path and the bias are schematics with the kit's junction areas and
+estimated wire loads. signoff labels every row of the channel's
+configuration "on the schematic", and notes beside them which blocks had no
+layout extracted; the figures themselves are those of the extracted cells.
+The corner is the worst one of the locked set (tt at 1.2 V and 27 C, ss_hot
+at 1.08 V and 125 C, ss_cold at 1.08 V and 0 C, ff_cold at 1.32 V and 0 C,
+with wcs passives at ss and bcs at ff).
 
 The locked rows and the project's own review rows are listed in the following
 table, each with its worst figure over the corners where it runs.
 
 | Row | Limit | Worst figure | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| eye_typical, eye opening at tt | at least 70 % | 99.9 % | tt | | extracted cells |
-| eye_corners, eye opening | at least 70 % | 99.9 % | tt | 99.9 to 100.1 % | extracted cells |
-| gain, low-frequency gain | at least 24 dB | 26.7 dB | ss_hot | 26.7 to 28.9 dB | extracted cells |
-| gain_drift, 0 C to 125 C | at most 1.5 dB | 0.88 dB | ff_cold | 0.56 to 0.88 dB | extracted cells |
-| bandwidth, -3 dB | at least 3 GHz | 3.55 GHz | ss_hot | 3.55 to 4.94 GHz | extracted cells |
-| bandwidth_stretch (stretch, unmet) | at least 5 GHz | 3.55 GHz | ss_hot | 3.55 to 4.94 GHz | extracted cells |
-| opamp_phase_margin | at least 55 deg | 64.3 deg | ff_cold | 64.3 to 73.4 deg | schematic loop, extracted cells as gate load |
-| mismatch_gain, 30 samples at 22 dB | at least 29 of 30 | 30 of 30, lowest sample 26.05 dB (sample 12) | ss_cold | | extracted cells, fingers joined |
-| wakeup, enable to settled tone | at most 200 ns | 135.4 ns | ss_hot | 132.8 to 135.4 ns | extracted cells with the sequencer |
-| active_power | at most 40 mW | 24.7 mW | tt | | extracted cells |
-| sleep_current (stretch) | at most 5 uA | 4.76 uA | tt | | extracted cells |
-| vctrl_range, margin to the op-amp output range | at least 0 mV | 35.6 mV | ss, 0 C | 35.6 to 446 mV | schematic control path, extracted cells as gate load |
-| cell_stability, peaking of each cell | at most 1 dB | 0.22 dB | ff_cold, 125 C | 0 to 0.22 dB | extracted cells |
-| model_gain, model against transistors up to 5 GHz | at most 1 dB | 0.29 dB | tt | 0.28 to 0.29 dB | model, fitted to the extracted cells |
+| eye_typical, eye opening at tt | at least 70 % | 99.9 % | tt | | C-only cells |
+| eye_corners, eye opening | at least 70 % | 99.9 % | tt | 99.9 to 100.1 % | C-only cells |
+| gain, low-frequency gain | at least 24 dB | 26.7 dB | ss_hot | 26.7 to 28.9 dB | C-only cells |
+| gain_drift, 0 C to 125 C | at most 1.5 dB | 0.88 dB | ff_cold | 0.56 to 0.88 dB | C-only cells |
+| gain_drift_supply, 0 C to 125 C at 1.08 V and 1.32 V (unmet) | at most 1.5 dB | 2.09 dB | ss_cold, 1.32 V | 0.28 to 2.09 dB | C-only cells |
+| bandwidth, -3 dB | at least 3 GHz | 3.51 GHz | ss_hot | 3.51 to 4.88 GHz | C-only cells |
+| bandwidth_stretch (stretch, unmet) | at least 5 GHz | 3.51 GHz | ss_hot | 3.51 to 4.88 GHz | C-only cells |
+| opamp_phase_margin | at least 55 deg | 64.1 deg | ff_cold | 64.1 to 73.2 deg | schematic loop, C-only cells as gate load |
+| mismatch_gain, 30 samples at 22 dB | at least 29 of 30 | 30 of 30, lowest sample 26.05 dB (sample 12) | ss_cold | | C-only cells, fingers joined |
+| wakeup, enable to settled tone | at most 200 ns | 135.8 ns | ss_hot | 133.0 to 135.8 ns | C-only cells with the sequencer |
+| active_power | at most 40 mW | 24.7 mW | tt | | C-only cells |
+| sleep_current (stretch) | at most 5 uA | 4.80 uA | tt | | C-only cells |
+| vctrl_range, margin to the op-amp output range | at least 0 mV | 35.6 mV | ss, 0 C | 35.6 to 446 mV | schematic control path, C-only cells as gate load |
+| cell_stability, peaking of each cell | at most 1 dB | 0.22 dB | ff_cold, 125 C | 0 to 0.22 dB | C-only cells |
+| cell_stability on the RC netlists | at most 1 dB | 0.23 dB | ff_cold, 125 C | 0 to 0.23 dB | RC cells |
+| model_gain, model against transistors up to 5 GHz | at most 1 dB | 0.38 dB | ss_hot | 0.29 to 0.38 dB | model, fitted to the C-only cells |
 | sequencer_bench | 0 failures | 0 | | | Icarus, RTL |
 | sequencer_setup, slow and fast | at least 0 ns | 6.98 ns | | | routed sequencer |
 | sequencer_hold, slow and fast | at least 0 ns | 0.099 ns | | | routed sequencer |
 | sequencer_routing | 0 violations | 0 | | | routed sequencer |
-| load_overdrive (review) | at least 0.05 V | 0.068 V | ff_cold, 125 C | 0.068 to 0.376 V | schematic control path |
-| feedback_k (review) | 0.35 to 0.95 | 0.84 | ff_cold, 125 C | 0.70 to 0.84 | extracted cells |
-| tail_headroom (review) | at least 0.1 V | 0.121 V | ss_hot | 0.121 to 0.372 V | extracted cells |
-| stage_offset, 3 sigma (review, unmet) | at most 110 mV | 157 mV | ss_cold | worst sample 135 mV (sample 12) | extracted cells, fingers joined |
+| load_overdrive (review) | at least 0.05 V | 0.072 V | ff_cold, 125 C | 0.072 to 0.385 V | schematic control path |
+| feedback_k (review) | 0.35 to 0.95 | 0.77 | ff_cold, 125 C | 0.60 to 0.77 | C-only cells |
+| tail_headroom (review) | at least 0.1 V | 0.121 V | ss_hot | 0.121 to 0.372 V | C-only cells |
+| dcd, duty-cycle distortion with no mismatch (review) | at most 10 % | 0.043 % | ss_cold | 0.033 to 0.043 % | C-only cells |
+| rc_gain_input, input cell gain (review) | at least 12.296 dB | 12.62 dB | ss_hot, 125 C | 12.62 to 13.33 dB | RC cells |
+| rc_gain_cell, second cell gain (review) | at least 11.811 dB | 12.17 dB | ss_hot, 0 C | 12.17 to 13.54 dB | RC cells |
+| rc_offset_input, nominal offset (review) | at most 2 mV | 0.64 mV | ff_cold, 125 C | 0.40 to 0.64 mV | RC cells |
+| rc_offset_cell, nominal offset (review) | at most 2 mV | 1.40 mV | ff_cold, 125 C | 0.77 to 1.40 mV | RC cells |
+| stage_offset, 3 sigma (review, unmet) | at most 110 mV | 157 mV | ss_cold | worst sample 135 mV (sample 12) | C-only cells, fingers joined |
+
+The RC gain floors are each cell's lowest capacitance-only gain over the
+corners and both temperature ends, less 0.3 dB. model_gain is the worst of
+three comparisons: the 36 points of the fit, nine points that the fit never
+uses (12, 62 and 112 C, at the law and 45 mV either side), and the whole
+channel from the 50 ohm source's EMF. At ss_hot these give 0.30, 0.16 and
+0.38 dB.
 
 The project's rows over mismatch samples are listed in the following table.
-Each runs 30 fixed-seed samples on the extracted cells with their fingers
-joined, so the kit draws mismatch once for each device, as in the schematic.
-The schematic alone gives 62 mV of offset sigma at the output-stage input
-against 52 mV here (doc/design_review.rst, section 5). No sample failed.
+Each runs 30 fixed-seed samples on the capacitance-only cells with their
+fingers joined, so the kit draws mismatch once for each device, as in the
+schematic. The schematic alone gives 62 mV of offset sigma at the
+output-stage input against 52 mV here (doc/design_review.rst, section 5).
+Two rows miss, and each failing sample stays in the count.
 
 | Row | Limit | Figure | Worst sample | At |
 |---|---|---|---|---|
-| eye_mismatch | at least 29 of 30 open to 70 % | 30 of 30 | 99.47 % (sample 28) | ss_cold |
-| bandwidth_mismatch | at least 29 of 30 at 3 GHz | 30 of 30 | 3.33 GHz (sample 12) | ss_hot |
+| eye_mismatch | at least 29 of 30 open to 70 % | 30 of 30 | 99.55 % (sample 28) | ss_cold |
+| dcd_mismatch (unmet) | at least 29 of 30 at 10 % of the unit interval or less | 28 of 30 | 15.2 % (sample 12), 11.4 % (sample 28) | ss_cold |
+| bandwidth_mismatch | at least 29 of 30 at 3 GHz | 30 of 30 | 3.27 GHz (sample 12) | ss_hot |
 | peaking_mismatch | at most 1 dB in every sample | 0 to 0.056 dB | 0.056 dB (sample 12) | ss_hot |
 | drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.17 dB (sample 30) | tt |
 | drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.24 dB (sample 3) | ff_cold |
+| drift_mismatch_supply (unmet) | at least 29 of 30 within 1.5 dB | 1 of 30 | 2.72 dB (sample 30) | ss_cold, 1.32 V |
+
+The horizontal eye width at the centre line falls to 84.3 % of the unit
+interval in sample 12, while its vertical opening stays at 99.6 %.
 
 The channel's rows that the wiring moves were run on both netlists of the
 drawn cells, the capacitance-only ones that sign-off uses and Magic's RC
@@ -174,7 +196,8 @@ described in doc/failures.rst, section 9.
 Long PRBS15 eyes on the model, with 50 mVpp through 50 ohm and vctrl at the
 corner's control law, are listed in the following table as the opening in
 percent of the settled swing (`make model-prbs`, run in the clone of commit
-7a579e2 that made the CI run of section 5). A negative opening is a closed
+7a579e2, whose model was fitted to the cells before their supply network was
+redrawn, and not run again on this revision). A negative opening is a closed
 eye. The model is fitted up to 5 GHz, so the figures above 10 Gb/s are an
 extrapolation of its three-pole cells, and the transistor eye is judged at
 5 Gb/s only.
@@ -201,8 +224,8 @@ eye at the typical corner is shown below.
 The drawn second cell is shown below, from the CI run of section 5. The first
 pair is interleaved with dummies at the centre, the two halves are mirrored
 about the horizontal axis with each side's loads and triode PMOS side by side,
-and the tails fill the rows above and below the core. The input cell is 9,202
-um2 and the second cell 9,097 um2.
+and the tails fill the rows above and below the core. The input cell is 9,389
+um2 and the second cell 9,285 um2.
 
 ![limiting cell layout](doc/limiting_cell.png)
 
@@ -294,19 +317,20 @@ and .ci/run installs them together with the Debian packages it uses.
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses and calls `make check`. One timed run, on commit
-7a579e2 in a fresh clone on this machine (8 cores) with an empty HOME, took
-17 min 18 s in all, of which `make check` took 1030 s and the channel's spec
-check 938 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 23 of the
-24 items of its spec check passed and stage_offset, the one left, listed in
-signoff/pending, both of its faults caught. signoff/limiting_cell.toml ended in
-SIGNOFF PASS, both of its faults caught. The figures of section 2, the
-datasheet's plots and table, and the model cards in model/cards come from
-that run. A second run, on commit 6c72888 with the datasheet in place, gave
-the same sign-off table in 19 min 34 s (make check 1165 s), and so did the
-last, on commit f67057d, in 18 min 44 s (make check 1115 s). The earlier run on
-commit 10b7935, before the model, the sequencer's bench and the flow, gave the
-same circuit figures in 14 min 42 s.
+.ci/run installs what it uses and calls `make check`, which runs the three
+sign-off configurations side by side and prints each log whole when all have
+ended. One timed run, on commit d250720 in a fresh clone on this machine
+(8 cores) with an empty HOME and a copy of the lock beside it, took 25 min
+52 s in all, of which `make check` took 1545 s and the channel's spec check
+1493 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 24 of the 28
+items of its spec check passed and the four left (gain_drift_supply,
+drift_mismatch_supply, dcd_mismatch and stage_offset) listed in
+signoff/pending, both of its faults caught. signoff/limiting_cell.toml and
+signoff/limiting_cell_rc.toml each ended in SIGNOFF PASS with every fault
+caught. The figures of section 2, the datasheet's plots and table, and the
+model cards in model/cards come from that run. The run before it, on commit
+29b55c7 with the configurations one after another and other simulations on
+the machine, was green in 32 min 27 s with the same sign-off table.
 
 ## 6. Tree
 
@@ -322,7 +346,7 @@ table.
 | flow | the sequencer's OpenROAD configuration, constraints and run script |
 | model | the Verilog-A model, its decks, and its cards for each corner (generated) |
 | layout | the gdstk script of both limiting cells, its picture and Magic's extraction set-up |
-| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, offset split, model fit and bench, model PRBS eyes, datasheet plots |
+| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, RC split and comparison, offset split, model fit and bench, model PRBS eyes, datasheet plots |
 | tests | unit tests; tests/cases, tests/fixtures and tests/faults |
-| signoff | both configurations, the locked limits copies, pending, and the crossed-corner configuration |
+| signoff | the three configurations, the locked limits copies, pending, and the crossed-corner and RC comparison configurations |
 | doc | datasheet with its plots and generated table, design review, design failures, the layout picture |
