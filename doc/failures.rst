@@ -459,7 +459,8 @@ signoff/pending with its figure.
      - Fix
    * - Over the 30 eye samples at ss_cold the duty-cycle distortion reached
        15.2 % (sample 12) and 11.4 % (sample 28) of the unit interval, while
-       every vertical opening stayed at 99.5 % or more (eye, 30 samples).
+       every vertical opening stayed at 99.5 % or more (eye, 30 samples, CI
+       run on commit d250720).
      - The random offset at the output-stage input moves the crossings of
        the centre line. The nominal channel gives 0.04 %.
      - The systematic part was removed with the supply on the axis. The

@@ -259,9 +259,13 @@ Magic writes one instance for each finger, about 930 for a cell, which made a
 single eye run take more than ten minutes. scripts/merge_fingers.py joins the
 equal fingers of each device into one instance with m, which keeps every
 finger's model, junction areas and edge capacitance and every extracted
-capacitor. Both configurations simulate these merged netlists, and sign-off
-checks that each still matches its schematic. The merged and the per-finger
-netlists give the same bandwidth (3.555 GHz at ss_hot). With m the kit draws
+capacitor. The channel's and the drawn cells' configurations simulate these
+merged netlists, and sign-off checks that each still matches its schematic.
+The merged and the per-finger netlists gave the same bandwidth (3.555 GHz at
+ss_hot, before the supply network was redrawn). The RC configuration
+simulates Magic's RC netlists as they are, one instance a finger with about
+12,000 wires a cell, with the KLU solver, which finds their operating point
+seven times faster than the default one. With m the kit draws
 mismatch once for each device, as in the schematic, where Magic's per-finger
 netlist would draw it once for each finger and understate the offset.
 
@@ -269,7 +273,8 @@ Three of the channel's benches are commands rather than decks. The model bench
 (scripts/model_bench.py) simulates the data path through sign-off's netlist at
 six temperatures and five values of vctrl about the control law, fits the
 Verilog-A model to the responses, compiles it with OpenVAF and prints the
-largest gain difference up to 5 GHz. The sequencer bench (tb/run.sh) runs the
+largest gain difference up to 5 GHz, on the fitted points, on nine points
+that the fit never uses, and from the 50 ohm source's EMF. The sequencer bench (tb/run.sh) runs the
 self-checking testbench and the reset test in Icarus. The flow bench
 (flow/run.sh) takes the sequencer through the kit's stock OpenROAD flow and
 times the routed design at the slow and fast libraries. The flow's own LVS
