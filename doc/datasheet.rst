@@ -283,8 +283,8 @@ Topmetal1 at the left, both on the axis, and each half has its own identical
 straps: Metal2 to Metal5 with rows of cuts over the load tops and every tie
 strip, Topmetal1 plates over both supplies, tail risers of 3 to 5 um, and a
 row of cuts across every resistor head. The straps are sized against the
-current densities of the kit's process specification (section 2.15), given
-for 105 C and halved for 125 C. The input cell is 9,389 um2 and the second
+current densities of "SG13G2 Process Specification" (section 2.15), given
+there for 105 C and halved for 125 C. The input cell is 9,389 um2 and the second
 cell 9,285 um2 (CI run on commit d250720). The output stage, the control path and the bias
 are not drawn yet, and the sequencer's routed layout is the flow's and is not
 checked by LVS. The second cell is shown below.

@@ -732,6 +732,9 @@ def draw_ring(top, at, y_top):
 # two of them overlap. Metal5 then carries vdd along the load tops and vss
 # along the tail rows, so no cell current runs far on a thin layer. The
 # straps are drawn last, around what the rest of the cell has placed.
+# Current density at 125 C is taken as half the kit's 105 C figures, 1 mA/um
+# on metal2 to metal5 and 0.2 mA a cut. A half's 3.6 mA of load current then
+# needs 4 um of trunk and 18 cuts a layer, and a tail's 2.3 mA 12 cuts.
 def crossings(cell, layer, y0, y1):
     number, kind = LAYER[layer]
     spans = []
