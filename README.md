@@ -335,7 +335,9 @@ signoff/limiting_cell_rc.toml each ended in SIGNOFF PASS with every fault
 caught. The figures of section 2, the datasheet's plots and table, and the
 model cards in model/cards come from that run. The run before it, on commit
 29b55c7 with the configurations one after another and other simulations on
-the machine, was green in 32 min 27 s with the same sign-off table.
+the machine, was green in 32 min 27 s with the same sign-off table, and the
+last, on commit 0a78e8b with the documents and plots of this section in
+place, in 27 min 29 s (make check 1642 s), again with the same table.
 
 ## 6. Tree
 
