@@ -271,12 +271,11 @@ class Placed:
 
     def strap(self, stripes, y, reach=(), width=STRAP):
         xs = [self.stripes[index] for index in stripes]
-        rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
-        reach_y = (rows - 1) * (CUT + 0.22) / 2
+        offsets = cut_rows(width)
         for x in xs:
-            self.frame.rect("m1", x - 0.105, y - reach_y - PAD / 2, x + 0.105, y + reach_y + PAD / 2)
-            for row in range(rows):
-                self.frame.square("via1", x, y - reach_y + row * (CUT + 0.22), CUT)
+            self.frame.rect("m1", x - 0.105, y + offsets[0] - PAD / 2, x + 0.105, y + offsets[-1] + PAD / 2)
+            for offset in offsets:
+                self.frame.square("via1", x, y + offset, CUT)
         ends = xs + list(reach)
         self.frame.rect("m2", min(ends) - 0.2, y - width / 2, max(ends) + 0.2, y + width / 2)
 
@@ -405,9 +404,8 @@ def draw_first_pair(top, parts, at):
     pair.strap(sources, 0.0, reach=[at.tail[1]], width=width)
     xs = [pair.stripes[index] for index in sources]
     frame.rect("m3", min(xs) - 0.2, -width / 2, at.tail[1] + 0.5, width / 2)
-    rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
-    for row in range(rows):
-        cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 1.8)], (row - (rows - 1) / 2) * (CUT + 0.22))
+    for offset in cut_rows(width):
+        cut_row(frame, "via2", [(min(xs) - 0.2, at.tail[1] - 1.8)], offset)
     pair.strap(drains["B"], at.n1, reach=[at.join])
     pair.strap(drains["A"], -at.n1, reach=[at.join])
     frame.via_array(at.tail[1], 0.0, "m3", "m4", columns=5, rows=5)
@@ -483,9 +481,8 @@ def draw_half(top, parts, at, side):
 def tail_link(frame, device, low, tail, width):
     xs = [device.stripes[index] for index in device.sources()]
     left, right = min(xs) - 0.2, max(xs) + 0.2
-    rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
-    for row in range(rows):
-        cut_row(frame, "via2", [(left, right)], low + (row - (rows - 1) / 2) * (CUT + 0.22))
+    for offset in cut_rows(width):
+        cut_row(frame, "via2", [(left, right)], low + offset)
     frame.rect("m3", left, 0.0, right, low + width / 2)
     frame.rect("m3", left, 0.0, tail + 0.5, WIDE_STRAP / 2)
 
@@ -723,7 +720,6 @@ def draw_ring(top, at, y_top):
     frame.label("m4", at.vctrl, 0.0, "vctrl")
 
 
-
 # ----------------------------------------------------------------------------
 # Supply and ground straps
 # ----------------------------------------------------------------------------
@@ -763,6 +759,12 @@ def free_spans(x0, x1, blocked, shortest=0.8):
 
 def overlaps(lower, upper):
     return [(max(a, c), min(b, d)) for a, b in lower for c, d in upper if min(b, d) - max(a, c) > 2 * PAD]
+
+
+def cut_rows(width):
+    """Offsets from a strap's centre line of the rows of cuts it holds."""
+    rows = int((width - 0.2 - CUT) / (CUT + 0.22)) + 1
+    return [(row - (rows - 1) / 2) * (CUT + 0.22) for row in range(rows)]
 
 
 def cut_row(frame, layer, spans, y):
