@@ -336,8 +336,9 @@ caught. The figures of section 2, the datasheet's plots and table, and the
 model cards in model/cards come from that run. The run before it, on commit
 29b55c7 with the configurations one after another and other simulations on
 the machine, was green in 32 min 27 s with the same sign-off table, and the
-last, on commit 0a78e8b with the documents and plots of this section in
-place, in 27 min 29 s (make check 1642 s), again with the same table.
+one on commit 0a78e8b with the documents and plots of this section in place
+in 27 min 29 s (make check 1642 s), and the last, on commit 1519d47, in
+24 min 35 s (make check 1465 s), each with the same table.
 
 ## 6. Tree
 
