@@ -21,8 +21,8 @@ iref      refsup   iref    20u
 ven       en       0       {vdd}
 vsquelch  squelch  0       0
 
-xbias     iref vbn vbp irep en vdd 0                bias
-xtemp     vctrl irep vbp en en vdd 0                temp_control
+xbias     iref vbn vbp en vdd 0                     bias
+xtemp     vctrl vbn vbp en en vdd 0                 temp_control
 
 * ----------------------------------------------------------------------------
 * Source, 50 ohm each side, 50 mVpp with 50 ps edges at the CML level

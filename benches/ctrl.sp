@@ -21,8 +21,8 @@ vcmi    cmi    0      {vdd-0.2}
 * ----------------------------------------------------------------------------
 * Control path with both cells on vctrl
 * ----------------------------------------------------------------------------
-xbias   iref   vbn    vbp    irep   en     vdd    0      bias
-xtemp   vctrl  irep   vbp    en     en     vdd    0       temp_control
+xbias   iref   vbn    vbp    en     vdd    0      bias
+xtemp   vctrl  vbn    vbp    en     en     vdd    0       temp_control
 xcell1  cmi    cmi    o1p    o1n    vctrl  vbn    vdd     0    limiting_cell_input
 xcell2  cmi    cmi    o2p    o2n    vctrl  vbn    vdd     0    limiting_cell
 Cw_vctrl vctrl 0      30f                                  ; wire estimate

@@ -22,9 +22,9 @@ vcmi    cmi    0      {vdd-0.2}
 * ----------------------------------------------------------------------------
 * The blocks of temp_control are placed one by one so that the probe can
 * sit between the op-amp output and vctrl.
-xbias   iref   vbn    vbp    irep   en     vdd    0      bias
+xbias   iref   vbn    vbp    en     vdd    0      bias
 xsensor va     vb     vbp    en     vdd    0      ptat_sensor
-xsum    va     vb     vp     vn     vctrl  irep   vbp    en     vdd    0    summing_network
+xsum    va     vb     vp     vn     vctrl  vbn    vbp    en     vdd    0    summing_network
 xopamp  vp     vn     oa     vbp    en     vdd    0      opamp
 vinj    vctrl  oa     dc 0   ac 0
 iinj    0      vctrl  dc 0   ac 0

@@ -41,7 +41,7 @@ rstagep   stageemfp stagep  50
 rstagen   stageemfn stagen  50
 vstagep   ac_p  0  dc 0 ac 0.5
 vstagen   ac_n  0  dc 0 ac 0.5 180
-xbias2    iref2 vbn2 vbp2 vdd en vdd 0              bias
+xbias2    iref2 vbn2 vbp2 en vdd 0                  bias
 xstage    stagep stagen stageoutp stageoutn vbn2 squelch vdd 0  output_stage
 cstagep   stageoutp  0  150f
 cstagen   stageoutn  0  150f

@@ -13,8 +13,8 @@
 * ----------------------------------------------------------------------------
 * Bias and temperature control
 * ----------------------------------------------------------------------------
-xbias   iref vbn vbp irep en_bias vdd vss                  bias
-xtemp   vctrl irep vbp en_sensor en_opamp vdd vss          temp_control
+xbias   iref vbn vbp en_bias vdd vss                       bias
+xtemp   vctrl vbn vbp en_sensor en_opamp vdd vss           temp_control
 
 * ----------------------------------------------------------------------------
 * Data path
@@ -34,6 +34,5 @@ Cw_mid2n  mid2n  vss  3f      ; wire estimate
 Cw_vctrl  vctrl  vss  30f     ; wire estimate, 300 um to both cells
 Cw_vbn    vbn    vss  40f     ; wire estimate, 400 um to every tail
 Cw_vbp    vbp    vss  20f     ; wire estimate, 200 um to sensor and op-amp
-Cw_irep   irep   vss  10f     ; wire estimate, 100 um to the load replica
 
 .ends anslim

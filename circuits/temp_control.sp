@@ -8,9 +8,9 @@
 * ----------------------------------------------------------------------------
 * Temperature control
 * ----------------------------------------------------------------------------
-.subckt temp_control vctrl irep vbp en_sensor en_opamp vdd vss
+.subckt temp_control vctrl vbn vbp en_sensor en_opamp vdd vss
 xsensor va    vb    vbp   en_sensor vdd vss                  ptat_sensor
-xsum    va    vb    vp    vn    vctrl irep vbp en_opamp vdd vss summing_network
+xsum    va    vb    vp    vn    vctrl vbn vbp en_opamp vdd vss summing_network
 xopamp  vp    vn    vctrl vbp   en_opamp  vdd vss            opamp
 .ends temp_control
 
@@ -19,13 +19,13 @@ xopamp  vp    vn    vctrl vbp   en_opamp  vdd vss            opamp
 * ----------------------------------------------------------------------------
 * Kept apart from the op-amp so that the loop bench can open the loop at
 * the op-amp output with this very netlist.
-.subckt summing_network va vb vp vn vctrl vrep vbp en vdd vss
+.subckt summing_network va vb vp vn vctrl vbn vbp en vdd vss
 
 * load replica
 * Same device as the cells' load PMOS, so vctrl carries its threshold and
-* the load overdrive follows temperature alone. Its 60 uA comes from the
-* bias block's cascoded sink on irep.
+* the load overdrive follows temperature alone.
 XMrep   vrep  vrep  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; 60 uA/um, overdrive near 0.35 V at 0 C (pmos l0.13 ss 0c)
+XMrs    vrep  vbn   vss   vss  sg13_lv_nmos w=30u   l=0.5u  ng=6   ; 60 uA copy of vbn (nmos l0.5 tt)
 
 * resistors, G = Rf / R1
 * The switch opens the path from vdd through the replica and both

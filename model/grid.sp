@@ -26,7 +26,7 @@ vsourcep  emfp  0  dc {vcm} ac 0.5
 vsourcen  emfn  0  dc {vcm} ac 0.5 180
 rsourcep  emfp  inp  50
 rsourcen  emfn  inn  50
-xbias     iref vbn vbp irep en vdd 0                       bias
+xbias     iref vbn vbp en vdd 0                            bias
 xcell1    inp inn mid1p mid1n vctrl vbn vdd 0              limiting_cell_input
 xcell2    mid1p mid1n mid2p mid2n vctrl vbn vdd 0          limiting_cell
 xout      mid2p mid2n outp outn vbn squelch vdd 0          output_stage
@@ -37,7 +37,6 @@ cwmid2n   mid2n  0  3f
 cwvctrl   vctrl  0  30f
 cwvbn     vbn    0  40f
 cwvbp     vbp    0  20f
-cwirep    irep   0  10f
 cloadp    outp   0  150f
 cloadn    outn   0  150f
 

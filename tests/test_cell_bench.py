@@ -18,14 +18,13 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs n
 STUBS = """\
 .model probe_pmos pmos level=1 vto=-0.45 kp=100u
 
-.subckt bias iref vbn vbp irep en vdd vss
+.subckt bias iref vbn vbp en vdd vss
 rvbn   vbn   vss   10k
 rvbp   vbp   vdd   10k
 riref  iref  vss   10k
-rirep  irep  vss   10k
 .ends bias
 
-.subckt temp_control vctrl irep vbp en_sensor en_opamp vdd vss
+.subckt temp_control vctrl vbn vbp en_sensor en_opamp vdd vss
 vctrl  vctrl vss   0.6
 .ends temp_control
 
