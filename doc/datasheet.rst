@@ -173,13 +173,10 @@ against frequency at each corner is shown below.
 
 .. image:: gain_frequency.png
 
-The eye at 5 Gb/s with PRBS7 at 50 mVpp is shown below, at the typical
-corner and at the corner with the smallest opening. In this run the
-smallest opening is the typical corner's own, so the two plots are the same.
+The eye at 5 Gb/s with PRBS7 at 50 mVpp at the typical corner is shown
+below.
 
 .. image:: eye_tt.png
-
-.. image:: eye_worst.png
 
 The offset is untrimmed and DC coupling carries it to the output. Its three
 sigma at the output-stage input misses the project's own 110 mV row, as
@@ -189,6 +186,14 @@ line. With no mismatch the duty-cycle distortion is 0.03 to 0.04 % of the
 unit interval at every corner, and over the 30 samples at ss_cold it exceeds
 10 % in 2 (15.2 % in sample 12 and 11.4 % in sample 28), so the project's
 row dcd_mismatch (29 of 30) is missed and listed.
+
+The eye of the sample with the largest duty-cycle distortion among the 30
+samples of eye_mismatch and dcd_mismatch at ss_cold is shown below, with the
+same stimulus. Its title gives the sample's number, its distortion and its
+horizontal eye width at the centre line, both in percent of the unit
+interval.
+
+.. image:: eye_worst.png
 
 The drift row holds at each process and supply corner, so the locked row
 gain_drift_supply runs tempsweep at tt, ss_cold and ff_cold at both 1.08 V and
@@ -278,16 +283,28 @@ Both limiting cells are drawn from the kit's PCells by layout/limiting_cell.py
 and pass DRC and LVS in sign-off. The first pair is interleaved with dummies
 at the centre, the two halves are mirrored about the horizontal axis with each
 side's loads and triode PMOS side by side, and the tails fill the rows above
-and below the core. vdd enters on Metal5 at the right edge and vss on
-Topmetal1 at the left, both on the axis, and each half has its own identical
-straps: Metal2 to Metal5 with rows of cuts over the load tops and every tie
-strip, Topmetal1 plates over both supplies, tail risers of 3 to 5 um, and a
-row of cuts across every resistor head. The straps are sized against the
-current densities of "SG13G2 Process Specification" (section 2.15), given
-there for 105 C and halved for 125 C. The input cell is 9,389 um2 and the second
-cell 9,285 um2 (CI run on commit d250720). The output stage, the control path and the bias
+and below the core. The input cell is 9,389 um2 and the second cell 9,285 um2
+(CI run on commit d250720). The output stage, the control path and the bias
 are not drawn yet, and the sequencer's routed layout is the flow's and is not
-checked by LVS. The second cell is shown below.
+checked by LVS.
+
+Each cell's supply and ground enter on its axis of symmetry, vdd on Metal5 at
+the right edge and vss on Topmetal1 at the left, and each half has its own
+identical strap. vdd runs on Metal2 to Metal5 over the load-top row of each
+half, with a row of cuts at every layer change, and a Topmetal1 plate covers
+the vdd straps and trunk. Every tie strip of the tail banks carries Metal2 to
+Metal5 and Topmetal1, joined to a 25 um Topmetal1 plate on the left edge, so
+the tail sources sit at most 0.3 mV above the vss pin at ss_hot ("anslim
+design review", section 8). The tail risers are 3 to 5 um of Metal4 with via
+arrays at every junction, each pair half reaches the shared tail node through
+three cuts a source stripe, and every load resistor head has a row of cuts
+across its width.
+
+The straps are sized against the current densities of "SG13G2 Process
+Specification" (section 2.15), which are given there for 11 years at 105 C and
+are halved here for 125 C, to 1 mA/um on Metal2 to Metal5 and 0.2 mA a cut.
+
+The second cell is shown below.
 
 .. image:: limiting_cell.png
 

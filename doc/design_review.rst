@@ -7,10 +7,12 @@ anslim design review
 
 The channel plan was read against the specification before the first circuit
 was drawn, by working concrete cases through it at the worst corner with real
-loads. Each fault below was shown by its failing case. The table gives the
-severity, the fix that the plan or the first cut carries, and the bench that
-shows the fix. A bench that is not built yet, or a case that still fails, is
-listed in signoff/pending and named so here.
+loads. The first cut, the drawn channel and the plan for supply-independent
+tail currents and law were read again in turn (sections 4, 7 and 9). Each
+fault below was shown by its failing case. Each table gives the severity, the
+fix that the plan or the circuit carries, and the bench or row that shows the
+fix. A bench that is not built yet, or a case that still fails, is listed in
+signoff/pending and named so here.
 
 2. Faults of the first plan
 ===========================
@@ -631,3 +633,75 @@ capacitance-only one within 0.02 dB and 3.4 % here, and within 0.3 dB and
 5 % at every corner (README, section 2). With only the vss wiring kept, the
 tail sources sit at most 0.3 mV above the vss pin at ss_hot, against
 17.8 mV before the redraw.
+
+9. Faults of the supply-independent plan
+========================================
+
+The plan for supply-independent tail currents and law was read in the same
+way before its first circuit, and the following faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - vbn lies between 0.29 V (ff, 0 C) and 0.39 V (ss, 0 C), while the
+       tails' drains reach 0.37 to 0.54 V at 1.32 V, so no low-voltage
+       cascode can lift the vbn diode's drain to theirs. A check with four
+       devices left the reference drain at 0.24 to 0.30 V, and the tail
+       current still grew 4 to 10 % from 1.08 V to 1.32 V against 3 %.
+     - blocker
+     - A replica loop sets the vbn diode's current from a replica half-stage
+       whose drain sits at the tails' own voltage. Longer tails alone do not
+       suffice, since at l = 1u they still move 13 % over 0.4 V to 0.6 V of
+       drain.
+     - the locked row gain_drift_supply, still open. The loop was built
+       and met the 3 % budget (2.6 % worst) on its own bench, but was not kept (design
+       failures, section 9)
+   * - 25
+     - Holding every tail at its width ratio lifts the currents at 1.08 V by
+       3 to 4 mA over the channel (one tail from 1.95 to 2.45 mA at ss,
+       0 C), and brings the lowest tail drain at ss_hot down from 0.12 V
+       toward 0.03 V.
+     - major
+     - The loop's reference is centred on the slow corner's currents at
+       1.08 V, so the correction lowers the currents at 1.32 V instead.
+     - tail_headroom at ss_hot and active_power, run on the loop that was
+       not kept (design failures, section 9), where the fixed target cost
+       the gain at tt and ff_cold
+   * - 26
+     - A pedestal that tracks 1/R needs a voltage that holds within 3 % from
+       ss to ff, and these devices offer none. An NMOS gate-source voltage
+       moves 28 %, which is 0.20 V on the 0.70 V pedestal term, and a
+       fraction of vdd moves 0.14 V over the supply range.
+     - major
+     - The law's process spread is cut by ratio instead, inside vctrl_range
+       at ss, 1.08 V, 0 C and inside load_overdrive at ff, 125 C.
+     - ctrl (vctrl_range, load_overdrive) at the locked corners and at the
+       crossed corners of make crossed. The spread is not cut yet
+       (signoff/pending).
+   * - 27
+     - A replica or cascode gate taken from a copy of vbn closes a positive
+       loop. At ss, 1.08 V, 0 C a start at 0.46 V ends in a second state
+       with vbn at vdd, where one tail draws 95 mA.
+     - major
+     - Every replica and correction branch is fed from the iref stack,
+       which stays on in power-down.
+     - wakeup and a start-up bench (vbn kicked to vdd and to vss at every
+       corner), run on the loop that was not kept (design failures,
+       section 9)
+   * - 28
+     - The eight-cell chain boosts its reference tenfold, which takes a
+       cascoded reference out of its range. At tt it holds vbn at 0.50 V
+       at four times and 0.70 V at five times, and has no operating point
+       below the supply at ten times.
+     - major
+     - The supply correction is held during the boost, or the chain keeps
+       plain local diodes.
+     - none yet, as the eight-cell chain is not built. It is listed in
+       signoff/pending (chain8), and its wake-up bench will cover this case.

@@ -447,6 +447,70 @@ at the tails' drain voltage by a loop, centred on its 1.08 V current, with a
 pedestal current that follows 1/R of the rppd. The row stays in
 signoff/pending with its figure.
 
+Attempt 5 built that loop in the bias block (commit 497da71, reverted in
+the next commit). A replica half-stage at 1/16 of a stage (one 4 um pair
+finger with its gate on a tap at the stages' 0.24 V drop, a 75 um tail on
+vbn) sets its load drop against 60 uA from the reference through twice its
+load. A PMOS-input amplifier with a 0.94 pF dominant pole drives an NMOS
+sink that takes 0.1 to 0.55 mA off a 1.05 mA vbn source, and the load
+replica takes a cascoded 60 uA copy of the reference. The following table
+gives its figures, each from ``signoff sim`` at the locked corners on the
+extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Value
+     - Limit or former value
+   * - Largest tail change, 1.08 V to 1.32 V, vctrl held at the law's
+       depth below vdd (tails, 0 C and 125 C)
+     - 2.61 % (ss, 125 C), 1.27 to 2.61 % in all
+     - at most 3 %, about 20 % before
+   * - Trim loop phase margin, both supply ends (trimloop)
+     - 59.1 to 90.2 deg
+     - at least 55 deg
+   * - vbn back within 1 mV after a kick to vdd or vss (startup)
+     - 49 to 116 ns
+     - no second state
+   * - Trim share of the vbn source
+     - 30 to 48 %
+     - 25 % budget
+   * - wakeup at ss_hot
+     - 160.6 ns
+     - at most 200 ns, 135.8 ns before
+   * - Tail current, every corner
+     - 1.90 to 1.99 mA
+     - 1.87 to 2.36 mA at 1.08 V before
+   * - gain (ac)
+     - 23.59 dB at tt, 20.62 dB at ff_cold, 25.48 and 28.32 dB at ss
+     - at least 24 dB, 28.08 and 28.88 dB before
+   * - gain_drift and gain_drift_supply (tempsweep)
+     - 1.60 to 1.73 dB at tt, 2.84 and 3.27 dB at ss, 1.03 to 1.16 dB at ff
+     - at most 1.5 dB
+
+The loop holds the supply, but its target is a fixed ratio of iref, so every
+tail carries the same current at every process and temperature. The former
+currents followed 1/R of the rppd loads (about 10 % more at ff with bcs
+passives than at ss with wcs), and that kept the stage gain gm R_L, and so
+the channel gain, close across the corners. Without it the channel gain
+follows the load resistance, at about 0.33 dB for each percent of tail
+current over seven stages, and drops below 24 dB at tt and ff_cold. A target
+12 % higher gave 25.0 dB at ff_cold but 0.084 V of tail headroom at ss_hot,
+and the window between the two (at most 2.05 mA at ss_hot, at least 2.15 mA
+at ff_cold) does not hold a fixed target. The tails also lost the 4 % rise
+from 0 C to 125 C that the law was fitted with, and the load PMOS is near
+cut-off at ff and 125 C already, so the law cannot be made steeper to cover
+it.
+
+A usable target must follow 1/R of the rppd and rise with temperature, for
+example a replica that locks its own stage gain gm R to a ratio of rppd, or
+a constant-gm reference. No supply- and process-stable voltage exists on
+sg13_lv devices to set a drop (design review, section 9), so the loop keeps
+its ratio form. The row stays in signoff/pending with its figure of the
+landed circuit.
+
 10. Duty-cycle distortion and the model
 =======================================
 

@@ -4,12 +4,14 @@
 import argparse
 import csv
 import json
+import math
 import re
 import subprocess
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import matplotlib
 
@@ -27,7 +29,8 @@ RUN_DEFAULT  = "build/signoff/anslim"
 OUT_DEFAULT  = "build/datasheet"
 AC_COLUMNS   = ("frequency", "gain")
 LAW_COLUMNS  = ("temp_c", "vctrl_v", "gain_law_db", "gain_fixed_db")
-EYE_FIGURE   = "eye.opening_pct"
+EYE_BENCH    = "eye"
+EYE_FIGURES  = ("dcd_pct", "eye_width_pct")
 TYPICAL      = "tt"
 FIGURE_SIZE  = (6.4, 4.0)
 DPI          = 100
@@ -42,10 +45,20 @@ BENCH_SOURCES = {
 LAYOUT_PLOT    = Path(__file__).resolve().parent.parent / "layout" / "plot.py"
 LAYOUT_CELL    = "limiting_cell"
 EXTRACTED_CELL = re.compile(r"^\* (\S+), extracted\b", re.MULTILINE)
+SAMPLE_SET     = re.compile(r"^(\S.*), \w+ of (\d+) samples$")
+PRINTED_FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 class DatasheetError(Exception):
     pass
+
+
+class EyeSample(NamedTuple):
+    number: int
+    corner: str
+    folder: Path
+    dcd_pct: float
+    eye_width_pct: float
 
 
 # ----------------------------------------------------------------------------
@@ -168,14 +181,69 @@ def read_table(run):
     return rows
 
 
-def worst_eye_corner(values, rows):
-    """Corner with the lowest eye opening over the rows that judge it, samples left out."""
-    names = {row["name"] for row in rows if row.get("figure") == EYE_FIGURE}
-    openings = [(float(value["value"]), value["where"]) for value in values
-                if value["row"] in names and " " not in value["where"].strip()]
-    if not openings:
-        raise DatasheetError(f"values.csv holds no {EYE_FIGURE} figure at a corner")
-    return min(openings)[1]
+def read_printed(path, names):
+    """Figures that a bench's post printed as 'name = number'."""
+    path = need(path)
+    found = {}
+    for name, word in PRINTED_FIGURE.findall(path.read_text()):
+        if name not in names:
+            continue
+        if name in found:
+            raise DatasheetError(f"{path} prints {name} twice")
+        try:
+            found[name] = float(word)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} is not a number ('{word}')") from None
+        if not math.isfinite(found[name]):
+            raise DatasheetError(f"{path}: {name} is {word}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def eye_samples(run, values, rows):
+    """Every mismatch sample of the eye bench, with its distortion and eye width."""
+    names = {row["name"]: row["samples"] for row in rows
+             if row.get("samples") and row["figure"].split(".")[0] == EYE_BENCH}
+    if not names:
+        raise DatasheetError(f"the configuration has no row over mismatch samples of bench {EYE_BENCH}")
+    points = {}
+    for name, samples in names.items():
+        wheres = [value["where"].strip() for value in values if value["row"] == name]
+        if not wheres:
+            raise DatasheetError(f"values.csv holds no figure of row {name}")
+        for where in wheres:
+            match = SAMPLE_SET.match(where)
+            if not match:
+                raise DatasheetError(f"values.csv: row {name} at '{where}' names no set of samples")
+            if int(match.group(2)) != samples:
+                raise DatasheetError(f"values.csv: row {name} counts {match.group(2)} samples, "
+                                     f"where the configuration asks for {samples}")
+            points[match.group(1)] = samples
+
+    # Sign-off names each run's folder after its point and sample, with every
+    # character other than a letter, digit, '.', '+' or '-' turned into '_'.
+    found = []
+    for point, count in points.items():
+        prefix = re.sub(r"[^\w.+-]", "_", point)
+        folders = {int(match.group(1)): folder for folder in Path(run, "spec", EYE_BENCH).glob(f"{prefix}_sample_*")
+                   if (match := re.fullmatch(rf"{re.escape(prefix)}_sample_(\d+)", folder.name))}
+        if len(folders) != count:
+            raise DatasheetError(f"{len(folders)} sample folders {prefix}_sample_N in {Path(run, 'spec', EYE_BENCH)}, "
+                                 f"where values.csv counts {count}")
+        for number, folder in sorted(folders.items()):
+            need(folder / "eye.dat")
+            figures = read_printed(folder / "post.log", EYE_FIGURES)
+            found.append(EyeSample(number, point.split()[0], folder, *(figures[name] for name in EYE_FIGURES)))
+    return found
+
+
+def worst_eye_sample(samples):
+    """The sample with the largest duty-cycle distortion, the first of equals."""
+    if not samples:
+        raise DatasheetError(f"no mismatch sample of bench {EYE_BENCH}")
+    return max(samples, key=lambda sample: sample.dcd_pct)
 
 
 # ----------------------------------------------------------------------------
@@ -294,8 +362,9 @@ def finish(figure, path, footer):
     print(f"wrote {path}")
 
 
-def draw_eye(record, path, corner, conditions, footer):
-    title = f"anslim eye, 5 Gb/s PRBS7, 50 mVpp in, {corner_label(corner, conditions)}\n{footer}"
+def draw_eye(record, path, corner, conditions, footer, detail=None):
+    lines = [f"anslim eye, 5 Gb/s PRBS7, 50 mVpp in, {corner_label(corner, conditions)}", detail, footer]
+    title = "\n".join(line for line in lines if line)
     try:
         eye_plot.main([str(record), str(path), "--title", title])
     except eye_post.EyeError as error:
@@ -429,9 +498,10 @@ def main(argv=None):
         if TYPICAL not in conditions:
             raise DatasheetError(f"{config} has no corner {TYPICAL}")
         values = read_values(run)
-        worst = worst_eye_corner(values, rows)
-        eyes = {name: need(Path(run, "spec", "eye", corner, "eye.dat"))
-                for name, corner in (("eye_tt", TYPICAL), ("eye_worst", worst))}
+        samples = eye_samples(run, values, rows)
+        worst = worst_eye_sample(samples)
+        eyes = {"eye_tt":    need(Path(run, "spec", EYE_BENCH, TYPICAL, "eye.dat")),
+                "eye_worst": worst.folder / "eye.dat"}
         for record in eyes.values():
             try:
                 eye_post.read_record(record)
@@ -449,7 +519,9 @@ def main(argv=None):
 
         out.mkdir(parents=True, exist_ok=True)
         draw_eye(eyes["eye_tt"], out / "eye_tt.png", TYPICAL, conditions, footer)
-        draw_eye(eyes["eye_worst"], out / "eye_worst.png", worst, conditions, footer)
+        detail = (f"mismatch sample {worst.number} of {len(samples)}, duty-cycle distortion {worst.dcd_pct:.1f} %, "
+                  f"eye width {worst.eye_width_pct:.1f} %")
+        draw_eye(eyes["eye_worst"], out / "eye_worst.png", worst.corner, conditions, footer, detail)
         draw_gain_frequency(gains, out / "gain_frequency.png", conditions, footer)
         draw_gain_temperature(laws, out / "gain_temperature.png", conditions, footer)
         draw_vctrl_temperature(laws, out / "vctrl_temperature.png", conditions, footer)

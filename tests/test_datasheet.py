@@ -53,3 +53,74 @@ def test_missing_report_fails_the_run(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "run"), str(tmp_path / "out")]) == 1
     assert "report.json" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# ----------------------------------------------------------------------------
+# Mismatch sample of the second eye
+# ----------------------------------------------------------------------------
+EYE_ROWS = [{"name": "eye_mismatch", "figure": "eye.eye_ok", "samples": 2, "corners": ["ss_cold"]},
+            {"name": "dcd_mismatch", "figure": "eye.dcd_ok", "samples": 2, "corners": ["ss_cold"]},
+            {"name": "dcd",          "figure": "eye.dcd_pct"}]
+POINT = "ss_cold dcd_limit_pct=10 eye_floor_pct=70"
+FOLDER = "ss_cold_dcd_limit_pct_10_eye_floor_pct_70_sample_{}"
+
+
+def eye_run(tmp_path, distortions):
+    """A run whose eye samples print the given distortions, numbered from 1."""
+    for number, distortion in enumerate(distortions, 1):
+        folder = tmp_path / "spec" / "eye" / FOLDER.format(number)
+        folder.mkdir(parents=True)
+        (folder / "eye.dat").write_text(" 0.0 0.3\n 2e-14 0.3\n")
+        (folder / "post.log").write_text(f"opening_pct = 99.6\ndcd_pct = {distortion}\n"
+                                         f"eye_width_pct = {100 - 2 * distortion}\ndcd_ok = 1\n")
+    (tmp_path / "spec" / "eye" / "ss_cold").mkdir()
+    where = f"{POINT}, mean of {len(distortions)} samples"
+    return [{"row": "dcd", "where": "ss_cold", "value": "0.043"},
+            {"row": "eye_mismatch", "where": where, "value": "1.0"},
+            {"row": "dcd_mismatch", "where": where, "value": "1.0"}]
+
+
+@pytest.mark.parametrize("distortions, worst", [((3.5, 15.2), 2), ((15.2, 3.5), 1)])
+def test_worst_eye_sample_has_the_largest_distortion(tmp_path, distortions, worst):
+    samples = datasheet.eye_samples(tmp_path, eye_run(tmp_path, distortions), EYE_ROWS)
+    assert [sample.number for sample in samples] == [1, 2]
+    chosen = datasheet.worst_eye_sample(samples)
+    assert chosen.number == worst
+    assert chosen.corner == "ss_cold"
+    assert chosen.dcd_pct == pytest.approx(15.2)
+    assert chosen.eye_width_pct == pytest.approx(69.6)
+    assert chosen.folder == tmp_path / "spec" / "eye" / FOLDER.format(worst)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "post.log").unlink(), "no record at .*post.log"),
+    (lambda folder: (folder / "eye.dat").unlink(), "no record at .*eye.dat"),
+    (lambda folder: (folder / "post.log").write_text("dcd_pct = 1,5\neye_width_pct = 97\n"), "not a number"),
+    (lambda folder: (folder / "post.log").write_text("dcd_pct = nan\neye_width_pct = 97\n"), "dcd_pct is nan"),
+    (lambda folder: (folder / "post.log").write_text("dcd_pct = 1.5\n"), "prints no eye_width_pct"),
+    (lambda folder: (folder / "post.log").write_text("Error: eye_post: no record\n"), "prints no dcd_pct, eye_width_pct"),
+    (lambda folder: folder.rename(folder.with_name("sample_1")), "1 sample folders"),
+])
+def test_damaged_eye_sample_fails(tmp_path, damage, message):
+    values = eye_run(tmp_path, (3.5, 15.2))
+    damage(tmp_path / "spec" / "eye" / FOLDER.format(1))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.eye_samples(tmp_path, values, EYE_ROWS)
+
+
+@pytest.mark.parametrize("where, message", [
+    (f"{POINT}, mean of 3 samples", "counts 3 samples, where the configuration asks for 2"),
+    (f"{POINT} sample 1", "names no set of samples"),
+    (None, "no figure of row dcd_mismatch"),
+])
+def test_garbled_eye_sample_values_fail(tmp_path, where, message):
+    values = eye_run(tmp_path, (3.5, 15.2))[:2]
+    if where:
+        values.append({"row": "dcd_mismatch", "where": where, "value": "1.0"})
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.eye_samples(tmp_path, values, EYE_ROWS)
+
+
+def test_no_eye_sample_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no mismatch sample"):
+        datasheet.worst_eye_sample([])

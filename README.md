@@ -24,23 +24,7 @@ only in its input pair. The 50 ohm source alone drives it, so that pair is
 48 um by 0.26 um, three times the area of the later pairs, which cuts the
 channel's untrimmed offset where it matters most. Every load is a 4 um wide
 rppd, and the feedback pair runs at gm/ID 10 so that it stays linear under
-the offset that the second cell's output carries. Both cells are drawn by
-layout/limiting_cell.py from the kit's PCells, and the channel is simulated
-with their extracted netlists.
-
-Each cell's supply and ground enter on its axis of symmetry, vdd on Metal5 at
-the right edge and vss on Topmetal1 at the left, and each half has its own
-identical strap. vdd runs on Metal2 to Metal5 over the load-top row of each
-half, with a row of cuts at every layer change, and a Topmetal1 plate covers
-the vdd straps and trunk. Every tie strip of the tail banks carries Metal2 to
-Metal5 and Topmetal1, joined to a 25 um Topmetal1 plate on the left edge, so
-the tail sources sit at most 0.3 mV above the vss pin at ss_hot
-(doc/design_review.rst, section 8). The tail risers are 3 to 5 um of Metal4
-with via arrays at every junction, each pair half reaches the shared tail node
-through three cuts a source stripe, and every load resistor head has a row of
-cuts across its width. The straps are sized against the current densities of
-"SG13G2 Process Specification" (section 2.15), given there for 11 years at 105
-C and halved here for 125 C (1 mA/um on Metal2 to Metal5, 0.2 mA a cut).
+the offset that the second cell's output carries.
 
 vctrl comes from a PTAT sensor (two weak-inversion PMOS at a 1:8 current
 density) and a two-stage Miller op-amp wired as a summing amplifier. The
