@@ -396,9 +396,10 @@ unless the row says otherwise.
 
 The locked row gain_drift_supply runs tempsweep at tt, ss_cold and ff_cold,
 each at 1.08 V and 1.32 V. The channel drifts 2.09 dB at ss_cold and 1.32 V
-on the extracted cells. Four attempts were made, each with ``signoff sim``
-tempsweep at the six points, and none met the row with every other row held.
-The figures are the drift at 1.08 V and 1.32 V.
+on the extracted cells. The first four attempts changed sizes, each run
+with ``signoff sim`` tempsweep at the six points, and none met the row with
+every other row held. Their figures are the drift at 1.08 V and 1.32 V.
+Attempts 5 to 7, after them, change the bias design.
 
 .. list-table::
    :header-rows: 1
@@ -504,12 +505,64 @@ from 0 C to 125 C that the law was fitted with, and the load PMOS is near
 cut-off at ff and 125 C already, so the law cannot be made steeper to cover
 it.
 
-A usable target must follow 1/R of the rppd and rise with temperature, for
-example a replica that locks its own stage gain gm R to a ratio of rppd, or
-a constant-gm reference. No supply- and process-stable voltage exists on
-sg13_lv devices to set a drop (design review, section 9), so the loop keeps
-its ratio form. The row stays in signoff/pending with its figure of the
-landed circuit.
+Attempt 6 kept the loop and replaced its reference drop with a constant-gm
+condition. A second replica, a pair device four times as wide with about
+1 kohm of rppd in its source, sits beside the first on its own tail copy,
+and the amplifier holds both tail drains equal, so the tails carry the
+current at which the pair's gate-source voltage falls by the resistor's
+drop. The tails then follow 1/R and rise with temperature, 1.58 to 2.14 mA
+at ss and 1.97 to 2.38 mA at ff from 0 C to 125 C (the tails bench at
+1.08 V in plain ngspice on the schematic cells). The condition is about
+ten times weaker than the load drop (0.6 kohm against 5.7 kohm for each
+ampere of replica current), so the amplifier's own offset at 1.08 V moved
+the target by 10 to 20 % and the tails still changed 3 to 18 % across the
+supply, and the l=0.13u replica pair would add about 5 % of random current
+error. It was not
+kept, and no commit holds it.
+
+Attempt 7 asked whether any fixed target can serve with the law refitted.
+The channel's gain and lowest tail drain were swept against the depth of
+vctrl below vdd (0.2 to 1.0 V) at tt, ss and ff, at 0, 27, 62 and 125 C and
+at both supply ends, with the loop of attempt 5 at 2.0 mA and 2.1 mA and,
+in a third sweep, with an output stage of 20 % more current and load (about
+2.5 dB more gain, outside the drawn cells). The sweeps ran in plain ngspice
+on the schematic cells. The following table gives the limits that the
+sweeps set, each taken where the other rows allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Sweep result
+   * - 0.1 V of tail headroom at ss, 1.08 V, 0 C
+     - missed at every depth at 2.1 mA (0.089 V at most), met from a depth
+       of 0.8 V at 2.0 mA
+   * - 0.1 V of tail headroom at ss, 1.08 V, 125 C
+     - met from a depth of 0.6 V at 2.0 mA
+   * - gain at ff, 1.32 V, 125 C with the load PMOS 0.05 V above threshold
+       (depth about 0.38 V), which bounds ff_cold through the drift row
+     - 19.3 dB at 1.92 mA, 22.0 dB at 2.1 mA, 22.7 dB at 2.0 mA with the
+       stronger output stage, against 22.5 dB
+   * - drift at ss, 1.08 V, with the hot end at depth 0.6 V for headroom
+     - the cold end must fall to 31.0 dB, which takes a depth of about
+       1.0 V, a vctrl of 0.08 V, below the op-amp's output range (about
+       0.12 V at ss and 0 C)
+   * - drift at ff, 1.08 V, with the law that serves ff at 1.32 V
+     - 1.6 dB
+
+A fixed target therefore has no window. The former currents met these rows
+because they rose from ss_cold (1.87 mA) to ff at 125 C (2.36 mA), 26 % in
+all, a spread that came from the tails' drain voltage at 1.08 V. Any target
+that the loop holds must carry a similar spread by process and temperature
+while ignoring the supply. On sg13_lv devices, rppd and cap_cmim no voltage
+serves as that reference: a share of iref through rppd and every
+gate-source voltage move up at ss, against the spread that is wanted, and a
+difference of gate-source voltages is process-stable but rises 46 % from
+0 C to 125 C (design review, section 9). The row stays in signoff/pending
+with its figure of the landed circuit. What is left is a reference of
+bandgap quality for the loop, or cells with about 15 % more room between
+the headroom at ss_cold and the gain at ff at 125 C.
 
 10. Duty-cycle distortion and the model
 =======================================
