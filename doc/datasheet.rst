@@ -151,7 +151,7 @@ corners of sign-off combine them as section 4 lists.
 =============================
 
 The characteristics below are those of the sign-off in the CI run on commit
-d250720, which also drew every plot of this datasheet, at four corners: tt
+db298d4, which also drew every plot of this datasheet, at four corners: tt
 (1.20 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, 0 C) and ff_cold
 (1.32 V, 0 C), with the worst-case passives at the slow corners and the best-
 case ones at the fast corner. Both limiting cells are simulated from their
@@ -252,7 +252,7 @@ behavioural model of the blocks it wakes, and by a reset test that counts any
 unknown output as a failure. Both ended with no failure. It is placed and
 routed by the kit's stock OpenROAD flow (flow/) at 100 MHz with a 5 % derate,
 timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the
-CI run on commit d250720 the worst setup slack is 6.98 ns, the worst hold
+CI run on commit db298d4 the worst setup slack is 6.98 ns, the worst hold
 slack 0.099 ns at the fast library, and the router leaves no violation. The
 flow's own LVS target fails as installed and is not run, so the sequencer's
 layout is not checked against its netlist.
@@ -269,7 +269,7 @@ threshold corner. vctrl against temperature at each corner is shown below.
 
 The gain against temperature at each corner is shown below, with the law
 working and with vctrl held at its 27 C value, from the model bench's
-transistor runs in the CI run on commit d250720. Without the law the channel
+transistor runs in the CI run on commit db298d4. Without the law the channel
 loses 6 to 7 dB from 0 C to 125 C, and with it 0.6 to 0.9 dB. The slow corners
 differ only in temperature, which the sweep sets, so ss_hot and ss_cold share
 one line.
@@ -284,7 +284,7 @@ and pass DRC and LVS in sign-off. The first pair is interleaved with dummies
 at the centre, the two halves are mirrored about the horizontal axis with each
 side's loads and triode PMOS side by side, and the tails fill the rows above
 and below the core. The input cell is 9,389 um2 and the second cell 9,285 um2
-(CI run on commit d250720). The output stage, the control path and the bias
+(CI run on commit db298d4). The output stage, the control path and the bias
 are not drawn yet, and the sequencer's routed layout is the flow's and is not
 checked by LVS.
 
@@ -335,7 +335,7 @@ on the same grid. It also runs nine points that the fit never uses, at 12, 62
 and 112 C on the law and 45 mV either side, and compares the whole channel
 from the 50 ohm source's EMF, so that the model's input capacitance counts.
 model_gain is the largest gain difference up to 5 GHz over all three. The
-cards of the CI run on commit d250720 are committed in model/cards, one a
+cards of the CI run on commit db298d4 are committed in model/cards, one a
 corner, and ``make model-cards`` writes them again from a sign-off run. The
 model's gain is within 0.38 dB of the transistors up to 5 GHz at every
 corner, and within 0.24 dB at 10 MHz, as the following table of that run

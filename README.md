@@ -66,21 +66,9 @@ The ports of the analog top cell are listed in the following table.
 
 ## 2. Results
 
-Every figure below is from the CI run recorded in section 5, on commit
-d250720. In it both limiting cells are their capacitance-only extracted
-netlists (Magic, fingers joined as section 3 describes) in the channel's
-configuration, and their RC netlists (one instance a finger, every wire and
-via resistive) in signoff/limiting_cell_rc.toml. The output stage, the
-control path and the bias are schematics with the kit's junction areas and
-estimated wire loads. signoff labels every row of the channel's
-configuration "on the schematic", and notes beside them which blocks had no
-layout extracted; the figures themselves are those of the extracted cells.
-The corner is the worst one of the locked set (tt at 1.2 V and 27 C, ss_hot
-at 1.08 V and 125 C, ss_cold at 1.08 V and 0 C, ff_cold at 1.32 V and 0 C,
-with wcs passives at ss and bcs at ff).
-
 The locked rows and the project's own review rows are listed in the following
-table, each with its worst figure over the corners where it runs.
+table, each with its worst figure over the corners where it runs, from the CI
+run recorded in section 5 (commit db298d4).
 
 | Row | Limit | Worst figure | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
@@ -113,6 +101,18 @@ table, each with its worst figure over the corners where it runs.
 | rc_offset_input, nominal offset (review) | at most 2 mV | 0.64 mV | ff_cold, 125 C | 0.40 to 0.64 mV | RC cells |
 | rc_offset_cell, nominal offset (review) | at most 2 mV | 1.40 mV | ff_cold, 125 C | 0.77 to 1.40 mV | RC cells |
 | stage_offset, 3 sigma (review, unmet) | at most 110 mV | 157 mV | ss_cold | worst sample 135 mV (sample 12) | C-only cells, fingers joined |
+
+In that run both limiting cells are their capacitance-only extracted
+netlists (Magic, fingers joined as section 3 describes) in the channel's
+configuration, and their RC netlists (one instance a finger, every wire and
+via resistive) in signoff/limiting_cell_rc.toml. The output stage, the
+control path and the bias are schematics with the kit's junction areas and
+estimated wire loads. signoff labels every row of the channel's
+configuration "on the schematic", and notes beside them which blocks had no
+layout extracted; the figures themselves are those of the extracted cells.
+The corners are the locked set (tt at 1.2 V and 27 C, ss_hot at 1.08 V and
+125 C, ss_cold at 1.08 V and 0 C, ff_cold at 1.32 V and 0 C, with wcs
+passives at ss and bcs at ff).
 
 The RC gain floors are each cell's lowest capacitance-only gain over the
 corners and both temperature ends, less 0.3 dB. model_gain is the worst of
@@ -176,6 +176,18 @@ missed, gain_drift at ss, 1.32 V (2.09 dB) and load_overdrive at ff, 1.08 V,
 125 C (0.037 V), both from the law's supply dependence. The first is now the
 locked row gain_drift_supply, and both are listed in signoff/pending and
 described in doc/failures.rst, section 9.
+
+The supply-independent tail currents that the law needs were built as a
+replica loop that trims the vbn diode (commit 497da71), and were run on the
+extracted cells with `signoff sim` outside CI. The loop held every tail
+within 2.6 % from 1.08 V to 1.32 V, with 59 to 90 degrees of phase margin and
+no second state, but its target is a fixed ratio of iref. Every tail then
+carried 1.90 to 1.99 mA at every corner, and the channel fell to 23.6 dB at
+tt and 20.6 dB at ff_cold, so the loop was not kept. doc/failures.rst,
+section 9, gives its figures, two further attempts and the window that any
+target must fit: the former currents rose 26 % from ss_cold to ff at 125 C,
+and no reference on the macro's devices carries that spread without the
+supply.
 
 Long PRBS15 eyes on the model, with 50 mVpp through 50 ohm and vctrl at the
 corner's control law, are listed in the following table as the opening in
@@ -308,21 +320,18 @@ and .ci/run installs them together with the Debian packages it uses.
 
 .ci/run installs what it uses and calls `make check`, which runs the three
 sign-off configurations side by side and prints each log whole when all have
-ended. One timed run, on commit d250720 in a fresh clone on this machine
-(8 cores) with an empty HOME and a copy of the lock beside it, took 25 min
-52 s in all, of which `make check` took 1545 s and the channel's spec check
-1493 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 24 of the 28
+ended. The last timed run, on commit db298d4 in a fresh clone on this machine
+(8 cores) with an empty HOME and a copy of the lock beside it, took 18 min
+53 s in all, of which `make check` took 1126 s and the channel's spec check
+1066 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 24 of the 28
 items of its spec check passed and the four left (gain_drift_supply,
 drift_mismatch_supply, dcd_mismatch and stage_offset) listed in
 signoff/pending, both of its faults caught. signoff/limiting_cell.toml and
 signoff/limiting_cell_rc.toml each ended in SIGNOFF PASS with every fault
 caught. The figures of section 2, the datasheet's plots and table, and the
-model cards in model/cards come from that run. The run before it, on commit
-29b55c7 with the configurations one after another and other simulations on
-the machine, was green in 32 min 27 s with the same sign-off table, and the
-one on commit 0a78e8b with the documents and plots of this section in place
-in 27 min 29 s (make check 1642 s), and the last, on commit 1519d47, in
-24 min 35 s (make check 1465 s), each with the same table.
+model cards in model/cards come from that run. The earlier runs on commits
+d250720, 0a78e8b and 1519d47, with the same circuits, gave the same sign-off
+table in 24 min 35 s to 27 min 29 s.
 
 ## 6. Tree
 
