@@ -559,10 +559,46 @@ while ignoring the supply. On sg13_lv devices, rppd and cap_cmim no voltage
 serves as that reference: a share of iref through rppd and every
 gate-source voltage move up at ss, against the spread that is wanted, and a
 difference of gate-source voltages is process-stable but rises 46 % from
-0 C to 125 C (design review, section 9). The row stays in signoff/pending
-with its figure of the landed circuit. What is left is a reference of
-bandgap quality for the loop, or cells with about 15 % more room between
-the headroom at ss_cold and the gain at ff at 125 C.
+0 C to 125 C (design review, section 9).
+
+Attempt 8 tested what such a reference would give, with an ideal 1.08 V
+source that no product may hold. The loop of attempt 5 compared its replica
+with a second replica half-stage whose load hangs from that source and whose
+tail sits on an untrimmed copy of the former vbn diode, so the target is the
+former current at 1.08 V. With the law and cells unchanged, and the load
+replica on its cascoded 60 uA sink, the following table gives the drift in
+plain ngspice on the schematic cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Reference source
+     - tt, 1.08 V and 1.32 V
+     - ss, 1.08 V and 1.32 V
+     - ff, 1.08 V and 1.32 V
+   * - 1.08 V
+     - 0.51 and 0.42 dB
+     - 0.69 and 1.40 dB
+     - 1.22 and 1.22 dB
+   * - 1.04 V
+     - 0.47 and 0.39 dB
+     - 0.93 and 1.58 dB
+     - 1.31 and 1.31 dB
+   * - 1.12 V
+     - 0.50 and 0.40 dB
+     - 0.54 and 1.29 dB
+     - 1.30 and 1.21 dB
+
+With the 1.08 V source the channel gives 25.2 to 27.5 dB over the sweeps,
+0.117 V of tail headroom at ss_hot and 4.05 GHz there, and the tails carry
+the former 1.08 V currents (1.89 to 2.45 mA) within 1.8 to 4.2 % across the
+supply, the hot end still short of the 3 % that attempt 5 met. The row
+therefore needs a reference that holds within about 30 mV of its design
+value over process and temperature, which is a bandgap's accuracy, either
+from the chip through a new pin beside iref or from the kit's bipolar
+devices, which the specification's device list leaves out. The row stays in
+signoff/pending with its figure of the landed circuit.
 
 10. Duty-cycle distortion and the model
 =======================================

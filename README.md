@@ -187,7 +187,10 @@ tt and 20.6 dB at ff_cold, so the loop was not kept. doc/failures.rst,
 section 9, gives its figures, two further attempts and the window that any
 target must fit: the former currents rose 26 % from ss_cold to ff at 125 C,
 and no reference on the macro's devices carries that spread without the
-supply.
+supply. With an ideal 1.08 V source as the loop's reference, an experiment
+outside the design, the channel drifts at most 1.40 dB at every process and
+supply end, so what the row lacks is a reference within about 30 mV, which
+is a bandgap's accuracy.
 
 Long PRBS15 eyes on the model, with 50 mVpp through 50 ohm and vctrl at the
 corner's control law, are listed in the following table as the opening in
