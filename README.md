@@ -323,7 +323,7 @@ and .ci/run installs them together with the Debian packages it uses.
 
 .ci/run installs what it uses and calls `make check`, which runs the three
 sign-off configurations side by side and prints each log whole when all have
-ended. The last timed run, on commit db298d4 in a fresh clone on this machine
+ended. One timed run, on commit db298d4 in a fresh clone on this machine
 (8 cores) with an empty HOME and a copy of the lock beside it, took 18 min
 53 s in all, of which `make check` took 1126 s and the channel's spec check
 1066 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 24 of the 28
@@ -332,9 +332,12 @@ drift_mismatch_supply, dcd_mismatch and stage_offset) listed in
 signoff/pending, both of its faults caught. signoff/limiting_cell.toml and
 signoff/limiting_cell_rc.toml each ended in SIGNOFF PASS with every fault
 caught. The figures of section 2, the datasheet's plots and table, and the
-model cards in model/cards come from that run. The earlier runs on commits
-d250720, 0a78e8b and 1519d47, with the same circuits, gave the same sign-off
-table in 24 min 35 s to 27 min 29 s.
+model cards in model/cards come from that run. The runs on the two commits
+after it, which change documents and pending reasons only, gave the same
+sign-off table in 21 min 58 s (421266e, with other simulations on the
+machine) and 25 min 5 s (0b92e65, make check 1499 s). The earlier runs on
+commits d250720, 0a78e8b and 1519d47, with the same circuits, gave it in
+24 min 35 s to 27 min 29 s.
 
 ## 6. Tree
 
