@@ -517,17 +517,16 @@ ten times weaker than the load drop (0.6 kohm against 5.7 kohm for each
 ampere of replica current), so the amplifier's own offset at 1.08 V moved
 the target by 10 to 20 % and the tails still changed 3 to 18 % across the
 supply, and the l=0.13u replica pair would add about 5 % of random current
-error. It was not
-kept, and no commit holds it.
+error. It was not kept, and no commit holds it.
 
 Attempt 7 asked whether any fixed target can serve with the law refitted.
 The channel's gain and lowest tail drain were swept against the depth of
 vctrl below vdd (0.2 to 1.0 V) at tt, ss and ff, at 0, 27, 62 and 125 C and
 at both supply ends, with the loop of attempt 5 at 2.0 mA and 2.1 mA and,
-in a third sweep, with an output stage of 20 % more current and load (about
-2.5 dB more gain, outside the drawn cells). The sweeps ran in plain ngspice
-on the schematic cells. The following table gives the limits that the
-sweeps set, each taken where the other rows allow.
+in two more sweeps, with an output stage of 20 % more current and load
+(about 2.5 dB more gain, outside the drawn cells). The sweeps ran in plain
+ngspice on the schematic cells. The following table gives the limits that
+the sweeps set, each taken where the other rows allow.
 
 .. list-table::
    :header-rows: 1
@@ -550,6 +549,13 @@ sweeps set, each taken where the other rows allow.
        0.12 V at ss and 0 C)
    * - drift at ff, 1.08 V, with the law that serves ff at 1.32 V
      - 1.6 dB
+   * - the same with the stronger output stage and the amplifier's pair
+       drawn 1:8, which adds 76 mV of PTAT offset to the target drop (the
+       tails rise 4.5 % from 0 C to 125 C, like the former ones)
+     - 24.4 dB at ff, 1.32 V, 125 C and ff within 1.5 dB, but ss at 1.08 V
+       still needs its cold end at 29.7 dB against 31.0 dB even at a depth
+       of 1.0 V, beyond vctrl's range, since the target lacks the former
+       4 % less current at ss
 
 A fixed target therefore has no window. The former currents met these rows
 because they rose from ss_cold (1.87 mA) to ff at 125 C (2.36 mA), 26 % in
