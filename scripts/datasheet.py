@@ -4,7 +4,6 @@
 import argparse
 import csv
 import json
-import math
 import re
 import subprocess
 import sys
@@ -20,7 +19,7 @@ import matplotlib.pyplot as plt
 import numpy
 from matplotlib.lines import Line2D
 
-from scripts import eye_plot, eye_post, wake_post
+from scripts import eye_plot, eye_post, run_logs, wake_post
 
 # ----------------------------------------------------------------------------
 # Records and pictures
@@ -46,7 +45,6 @@ LAYOUT_PLOT    = Path(__file__).resolve().parent.parent / "layout" / "plot.py"
 LAYOUT_CELL    = "limiting_cell"
 EXTRACTED_CELL = re.compile(r"^\* (\S+), extracted\b", re.MULTILINE)
 SAMPLE_SET     = re.compile(r"^(\S.*), \w+ of (\d+) samples$")
-PRINTED_FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 class DatasheetError(Exception):
@@ -181,27 +179,6 @@ def read_table(run):
     return rows
 
 
-def read_printed(path, names):
-    """Figures that a bench's post printed as 'name = number'."""
-    path = need(path)
-    found = {}
-    for name, word in PRINTED_FIGURE.findall(path.read_text()):
-        if name not in names:
-            continue
-        if name in found:
-            raise DatasheetError(f"{path} prints {name} twice")
-        try:
-            found[name] = float(word)
-        except ValueError:
-            raise DatasheetError(f"{path}: {name} is not a number ('{word}')") from None
-        if not math.isfinite(found[name]):
-            raise DatasheetError(f"{path}: {name} is {word}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
-    return found
-
-
 def eye_samples(run, values, rows):
     """Every mismatch sample of the eye bench, with its distortion and eye width."""
     names = {row["name"]: row["samples"] for row in rows
@@ -227,15 +204,11 @@ def eye_samples(run, values, rows):
     found = []
     for point, count in points.items():
         prefix = re.sub(r"[^\w.+-]", "_", point)
-        folders = {int(match.group(1)): folder for folder in Path(run, "spec", EYE_BENCH).glob(f"{prefix}_sample_*")
-                   if (match := re.fullmatch(rf"{re.escape(prefix)}_sample_(\d+)", folder.name))}
-        if len(folders) != count:
-            raise DatasheetError(f"{len(folders)} sample folders {prefix}_sample_N in {Path(run, 'spec', EYE_BENCH)}, "
-                                 f"where values.csv counts {count}")
-        for number, folder in sorted(folders.items()):
+        folders = run_logs.sample_folders(Path(run, "spec", EYE_BENCH), prefix, count, DatasheetError)
+        for number, folder in enumerate(folders, 1):
             need(folder / "eye.dat")
-            figures = read_printed(folder / "post.log", EYE_FIGURES)
-            found.append(EyeSample(number, point.split()[0], folder, *(figures[name] for name in EYE_FIGURES)))
+            figures = [run_logs.read_figure(folder / "post.log", name, DatasheetError) for name in EYE_FIGURES]
+            found.append(EyeSample(number, point.split()[0], folder, *figures))
     return found
 
 

@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scripts import run_logs
 from scripts.ngspice import spiceinit
 
 # ----------------------------------------------------------------------------
@@ -53,9 +54,6 @@ COPIED       = ("circuits", "benches", "signoff", "scripts")
 GAIN_HZ      = 1e3
 CHECK_HZ     = 10e6
 CHECK_DB     = 0.01
-# A singular matrix that gmin stepping then solves is routine in this deck,
-# so only these words void a sample.
-LOG_FAILURES = ("error", "aborted", "timestep too small")
 
 GAIN_CONTROL = f"""\
 .control
@@ -307,39 +305,11 @@ def write_project(root, folder, keep):
 # Run logs
 # ----------------------------------------------------------------------------
 def read_figure(log, name=FIGURE):
-    """The one value printed as 'name = number' in an ngspice log."""
-    log = Path(log)
-    if not log.is_file():
-        raise SplitError(f"no log at {log}")
-    text = log.read_text(errors="replace")
-    for line in text.splitlines():
-        if any(marker in line.lower() for marker in LOG_FAILURES):
-            raise SplitError(f"{log}: {line.strip()}")
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise SplitError(f"{log}: {name} is printed {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SplitError(f"{log}: {name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise SplitError(f"{log}: {name} = {found[0]} is not finite")
-    return value
+    return run_logs.read_figure(log, name, SplitError)
 
 
 def sample_folders(folder, samples, corner=CORNER):
-    """Sample run folders 1 to samples, in order; any other count fails."""
-    folder = Path(folder)
-    found = {}
-    for path in folder.glob(f"{corner}*_sample_*"):
-        number = re.fullmatch(rf"{re.escape(corner)}.*_sample_(\d+)", path.name)
-        if number and path.is_dir():
-            if int(number.group(1)) in found:
-                raise SplitError(f"{folder}: sample {number.group(1)} appears twice")
-            found[int(number.group(1))] = path
-    if sorted(found) != list(range(1, samples + 1)):
-        raise SplitError(f"{folder}: samples {sorted(found)}, expected 1 to {samples}")
-    return [found[number] for number in range(1, samples + 1)]
+    return run_logs.sample_folders(folder, corner, samples, SplitError)
 
 
 def read_samples(folder, samples, name=FIGURE):

@@ -93,13 +93,13 @@ def test_worst_eye_sample_has_the_largest_distortion(tmp_path, distortions, wors
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda folder: (folder / "post.log").unlink(), "no record at .*post.log"),
+    (lambda folder: (folder / "post.log").unlink(), "no log at .*post.log"),
     (lambda folder: (folder / "eye.dat").unlink(), "no record at .*eye.dat"),
     (lambda folder: (folder / "post.log").write_text("dcd_pct = 1,5\neye_width_pct = 97\n"), "not a number"),
-    (lambda folder: (folder / "post.log").write_text("dcd_pct = nan\neye_width_pct = 97\n"), "dcd_pct is nan"),
-    (lambda folder: (folder / "post.log").write_text("dcd_pct = 1.5\n"), "prints no eye_width_pct"),
-    (lambda folder: (folder / "post.log").write_text("Error: eye_post: no record\n"), "prints no dcd_pct, eye_width_pct"),
-    (lambda folder: folder.rename(folder.with_name("sample_1")), "1 sample folders"),
+    (lambda folder: (folder / "post.log").write_text("dcd_pct = nan\neye_width_pct = 97\n"), "dcd_pct = nan is not finite"),
+    (lambda folder: (folder / "post.log").write_text("dcd_pct = 1.5\n"), "eye_width_pct is printed 0 times"),
+    (lambda folder: (folder / "post.log").write_text("Error: eye_post: no record\n"), "post.log: Error: eye_post: no record"),
+    (lambda folder: folder.rename(folder.with_name("sample_1")), r"samples \[2\], expected 1 to 2"),
 ])
 def test_damaged_eye_sample_fails(tmp_path, damage, message):
     values = eye_run(tmp_path, (3.5, 15.2))
