@@ -454,7 +454,12 @@ finger with its gate on a tap at the stages' 0.24 V drop, a 75 um tail on
 vbn) sets its load drop against 60 uA from the reference through twice its
 load. A PMOS-input amplifier with a 0.94 pF dominant pole drives an NMOS
 sink that takes 0.1 to 0.55 mA off a 1.05 mA vbn source, and the load
-replica takes a cascoded 60 uA copy of the reference. The following table
+replica takes a cascoded 60 uA copy of the reference. The amplifier was
+first drawn with an NMOS pair on the replica's 0.24 V tap and a PMOS mirror,
+which left 0.02 V across the pair at ff and 1.08 V and a gain of about 3,
+so the tails still moved 12 to 19 % across the supply. The tap was then
+extended to 0.7 V below vdd for a PMOS-input pair with an NMOS mirror. The
+following table
 gives its figures, each from ``signoff sim`` at the locked corners on the
 extracted cells.
 

@@ -188,9 +188,9 @@ section 9, gives its figures, two further attempts and the window that any
 target must fit: the former currents rose 26 % from ss_cold to ff at 125 C,
 and no reference on the macro's devices carries that spread without the
 supply. With an ideal 1.08 V source as the loop's reference, an experiment
-outside the design, the channel drifts at most 1.40 dB at every process and
-supply end, so what the row lacks is a reference within about 30 mV, which
-is a bandgap's accuracy.
+outside the design (plain ngspice, schematic cells), the channel drifts at
+most 1.40 dB at tt, ss and ff at both supply ends, so what the row lacks is
+a reference within about 30 mV, which is a bandgap's accuracy.
 
 Long PRBS15 eyes on the model, with 50 mVpp through 50 ohm and vctrl at the
 corner's control law, are listed in the following table as the opening in
@@ -353,7 +353,7 @@ table.
 | flow | the sequencer's OpenROAD configuration, constraints and run script |
 | model | the Verilog-A model, its decks, and its cards for each corner (generated) |
 | layout | the gdstk script of both limiting cells, its picture and Magic's extraction set-up |
-| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, RC split and comparison, offset split, model fit and bench, model PRBS eyes, datasheet plots |
+| scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, RC split and comparison, offset split, run-log readers, model fit and bench, model PRBS eyes, datasheet plots |
 | tests | unit tests; tests/cases, tests/fixtures and tests/faults |
 | signoff | the three configurations, the locked limits copies, pending, and the crossed-corner and RC comparison configurations |
 | doc | datasheet with its plots and generated table, design review, design failures, the layout picture |
