@@ -8,6 +8,7 @@ CORNER  ?= tt
 BENCHES := eye ac tempsweep cell loop mismatch wakeup power ctrl
 
 export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all deps tables rtl $(BENCHES) eye-plot test signoff pending check
 

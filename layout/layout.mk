@@ -1,18 +1,30 @@
 # ============================================================================
-# layout.mk               drawn limiting cells, extraction and picture
+# layout.mk               drawn blocks, extraction, abstracts and pictures
 # ============================================================================
-LAYOUT_CELLS := limiting_cell limiting_cell_input
-LAYOUT_PNG   := build/limiting_cell.png
+LAYOUT_SCRIPTS := $(filter-out layout/plot.py,$(wildcard layout/*.py))
+LAYOUT_CELLS   := limiting_cell limiting_cell_input
+LAYOUT_PNG     := build/limiting_cell.png
+MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RC_COPIES    := all none vdd vss tails gates signal
 RC_JOBS      ?= 4
 RC_CONFIG    := signoff/rc/anslim_rc.toml
 
-.PHONY: layout extract extract-rc rc-split rc-compare layout-plot
+.PHONY: layout lef extract extract-rc rc-split rc-compare layout-plot
 
-# The script takes two seconds, so it always runs and no stale GDS survives
-# a change of the kit or of a size.
+# Each block's script takes seconds, so they always run and no stale GDS
+# survives a change of the kit or of a size.
 layout:
-	$(PYTHON) layout/limiting_cell.py
+	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script || exit 1; done
+
+# One abstract for each GDS that the scripts wrote
+lef: layout
+	@mkdir -p build/lef
+	@for gds in build/gds/*.gds; do \
+	    cell=$$(basename $$gds .gds); \
+	    LEF_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$$cell.log 2>&1 \
+	        && [ -s build/lef/$$cell.lef ] || { echo "lef: $$cell failed, see build/lef/$$cell.log" >&2; exit 1; }; \
+	    echo "wrote build/lef/$$cell.lef"; \
+	done
 
 # signoff extract also matches each cell against its schematic.
 extract: layout
@@ -48,5 +60,6 @@ rc-compare: extract extract-rc
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/limiting_cell.gds $(LAYOUT_PNG)
 
-# Sign-off reads the GDS and the merged netlists, which are never committed.
-signoff: extract
+# Sign-off reads the GDS, the abstracts and the merged netlists, which are
+# never committed.
+signoff: extract lef
