@@ -5,9 +5,9 @@ LAYOUT_SCRIPTS := $(filter-out layout/plot.py,$(wildcard layout/*.py))
 LAYOUT_CELLS   := limiting_cell limiting_cell_input
 LAYOUT_PNG     := build/limiting_cell.png
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-RC_COPIES    := all none vdd vss tails gates signal
-RC_JOBS      ?= 4
-RC_CONFIG    := signoff/rc/anslim_rc.toml
+RC_COPIES      := all none vdd vss tails gates signal
+RC_JOBS        ?= 4
+RC_CONFIG      := signoff/rc/anslim_rc.toml
 
 .PHONY: layout lef extract extract-rc rc-split rc-compare layout-plot
 
@@ -28,7 +28,7 @@ lef: layout
 
 # signoff extract also matches each cell against its schematic.
 extract: layout
-	signoff extract layout/magic.toml
+	signoff extract layout/magic.toml $(LAYOUT_CELLS)
 	for cell in $(LAYOUT_CELLS); do \
 	    $(PYTHON) -m scripts.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
