@@ -2,14 +2,14 @@
 # layout.mk               drawn blocks, extraction, abstracts and pictures
 # ============================================================================
 LAYOUT_SCRIPTS := $(filter-out layout/plot.py,$(wildcard layout/*.py))
-LAYOUT_CELLS   := limiting_cell limiting_cell_input
-LAYOUT_PNG     := build/limiting_cell.png
+LAYOUT_CELLS   := limiting_cell limiting_cell_input bias ptat_sensor opamp
+LAYOUT_PLOTS   := limiting_cell bias ptat_sensor opamp
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RC_COPIES      := all none vdd vss tails gates signal
 RC_JOBS        ?= 4
 RC_CONFIG      := signoff/rc/anslim_rc.toml
 
-.PHONY: layout lef extract extract-rc rc-split rc-compare layout-plot
+.PHONY: layout lef extract extract-rc rc-split rc-compare layout-plot $(addprefix layout-plot-,$(LAYOUT_PLOTS))
 
 # Each block's script takes seconds, so they always run and no stale GDS
 # survives a change of the kit or of a size.
@@ -57,8 +57,11 @@ rc-compare: extract extract-rc
 	signoff sim $(RC_CONFIG) ac tempsweep -D netlists=extracted_rc --samples 0 -j $(RC_JOBS) --out build/rc_compare/rc
 	$(PYTHON) -m scripts.rc_compare build/rc_compare/c/spec/values.csv build/rc_compare/rc/spec/values.csv
 
-layout-plot: layout
-	$(PYTHON) layout/plot.py build/gds/limiting_cell.gds $(LAYOUT_PNG)
+# One picture for each drawn block, committed in doc/
+layout-plot: $(addprefix layout-plot-,$(LAYOUT_PLOTS))
+
+$(addprefix layout-plot-,$(LAYOUT_PLOTS)): layout-plot-%: layout
+	$(PYTHON) layout/plot.py build/gds/$*.gds doc/layout_$*.png
 
 # Sign-off reads the GDS, the abstracts and the merged netlists, which are
 # never committed.
