@@ -9,7 +9,7 @@ RC_COPIES      := all none vdd vss tails gates signal
 RC_JOBS        ?= 4
 RC_CONFIG      := signoff/rc/anslim_rc.toml
 
-.PHONY: layout lef extract extract-rc rc-split rc-compare layout-plot $(addprefix layout-plot-,$(LAYOUT_PLOTS))
+.PHONY: layout lef xschem extract extract-rc rc-split rc-compare layout-plot $(addprefix layout-plot-,$(LAYOUT_PLOTS))
 
 # Each block's script takes seconds, so they always run and no stale GDS
 # survives a change of the kit or of a size.
@@ -25,6 +25,19 @@ lef: layout
 	        && [ -s build/lef/$$cell.lef ] || { echo "lef: $$cell failed, see build/lef/$$cell.log" >&2; exit 1; }; \
 	    echo "wrote build/lef/$$cell.lef"; \
 	done
+
+# The testbench schematic's netlist, which the channel's configuration runs.
+# xschem's exit status does not tell whether it wrote one, so the netlist's
+# own instance line is the check. A HOME without .xschem makes it fail.
+XSCHEM_NETLIST := build/xschem/anslim_eye.spice
+
+xschem:
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $(XSCHEM_NETLIST)
+	@xschem -n -s -q -x --rcfile circuits/xschemrc -o build/xschem --tcl 'set undo_type memory' \
+	    benches/anslim_eye.sch > build/xschem/xschem.log 2>&1 || true
+	@grep -q '^xdut .* anslim$$' $(XSCHEM_NETLIST) || { echo "xschem: no netlist of benches/anslim_eye.sch" >&2; exit 1; }
+	@echo "wrote $(XSCHEM_NETLIST)"
 
 # signoff extract also matches each cell against its schematic.
 extract: layout
@@ -65,4 +78,4 @@ $(addprefix layout-plot-,$(LAYOUT_PLOTS)): layout-plot-%: layout
 
 # Sign-off reads the GDS, the abstracts and the merged netlists, which are
 # never committed.
-signoff: extract lef
+signoff: extract lef xschem
