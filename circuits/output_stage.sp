@@ -28,10 +28,4 @@ XRb     vdd    outn   vss           rppd         w=4u    l=1.019u b=0         ; 
 * outputs rest at vdd. The outputs carry no extra junction.
 XMs     vdd    squelch tail   vss    sg13_lv_nmos w=800u  l=0.13u  ng=160     ; 5 uA/um when steering, gain 42 dB or more below normal
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Cwoutp  outp   vss    5f                                                      ; wire estimate
-Cwoutn  outn   vss    5f                                                      ; wire estimate
-
 .ends output_stage

@@ -2,8 +2,8 @@
 # layout.mk               drawn blocks, extraction, abstracts and pictures
 # ============================================================================
 LAYOUT_SCRIPTS := $(filter-out layout/plot.py,$(wildcard layout/*.py))
-LAYOUT_CELLS   := limiting_cell limiting_cell_input bias ptat_sensor opamp
-LAYOUT_PLOTS   := limiting_cell bias ptat_sensor opamp
+LAYOUT_CELLS   := limiting_cell limiting_cell_input output_stage bias ptat_sensor opamp
+LAYOUT_PLOTS   := limiting_cell output_stage bias ptat_sensor opamp
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RC_COPIES      := all none vdd vss tails gates signal
 RC_JOBS        ?= 4
