@@ -58,13 +58,16 @@ eye-plot: rtl deps extract
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, since the drawn cells' checks leave
-# cores idle while the channel's sign-off runs. Each log is printed whole
-# once all have ended, and any failed run fails the target.
+# The configurations run side by side, since the drawn blocks' checks leave
+# cores idle while the channel's sign-off runs. The channel's is the longest,
+# so the others run at a lower priority and take only the cores that it
+# leaves. Each log is printed whole once all have ended, and any failed run
+# fails the target.
 signoff: rtl deps
 	@mkdir -p build; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    priority=10; [ $$config = $(CONFIG) ] && priority=0; \
+	    nice -n $$priority signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \

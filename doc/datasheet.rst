@@ -154,13 +154,15 @@ The characteristics below are those of the sign-off in the CI run on commit
 db298d4, which also drew every plot of this datasheet, at four corners: tt
 (1.20 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, 0 C) and ff_cold
 (1.32 V, 0 C), with the worst-case passives at the slow corners and the best-
-case ones at the fast corner. Both limiting cells are simulated from their
-capacitance-only extraction with equal fingers joined, and the output stage,
-the control path and the bias from their schematics with the kit's junction
-areas and estimated wire loads. The cells' RC netlists, which hold the
-resistance of every wire and via, are held to the same gain and to a nominal
-offset of 2 mV by their own configuration in the same run, and the channel's
-gain, bandwidth and drift on them agree with the capacitance-only figures
+case ones at the fast corner. Every analog block (both limiting cells, the
+output stage, the sensor, the op-amp and the bias) is simulated from its
+capacitance-only extraction with equal fingers joined. The summing network
+of the control path and the wires between blocks are schematic, the latter
+as estimated wire loads. The blocks' RC netlists, which hold the resistance
+of every wire and via, are held to each block's own rows by
+signoff/limiting_cell_rc.toml and signoff/blocks_rc.toml in the same run,
+and the channel's gain, bandwidth and
+drift on the cells' RC netlists agree with the capacitance-only figures
 within 0.3 dB and 5 % at every corner (make rc-compare on commit 29b55c7,
 recorded in the README). Rows
 over mismatch run 30 fixed-seed samples. Each row gives its limit, its worst
@@ -279,34 +281,104 @@ one line.
 7. Layout
 =========
 
-Both limiting cells are drawn from the kit's PCells by layout/limiting_cell.py
-and pass DRC and LVS in sign-off. The first pair is interleaved with dummies
-at the centre, the two halves are mirrored about the horizontal axis with each
-side's loads and triode PMOS side by side, and the tails fill the rows above
-and below the core. The input cell is 9,389 um2 and the second cell 9,285 um2
-(CI run on commit db298d4). The output stage, the control path and the bias
-are not drawn yet, and the sequencer's routed layout is the flow's and is not
-checked by LVS.
+Every analog block is drawn from the kit's PCells by a script of its own in
+layout/ and passes DRC, LVS and the LEF check in its own sign-off
+configuration. The channel's configuration simulates each block from its
+capacitance-only extracted netlist, and signoff/limiting_cell_rc.toml and
+signoff/blocks_rc.toml run each block's own rows again on its RC netlist. The blocks' areas are listed in the
+following table (LVS figures of the CI run on commit ae30000).
 
-Each cell's supply and ground enter on its axis of symmetry, vdd on Metal5 at
-the right edge and vss on Topmetal1 at the left, and each half has its own
-identical strap. vdd runs on Metal2 to Metal5 over the load-top row of each
-half, with a row of cuts at every layer change, and a Topmetal1 plate covers
-the vdd straps and trunk. Every tie strip of the tail banks carries Metal2 to
-Metal5 and Topmetal1, joined to a 25 um Topmetal1 plate on the left edge, so
-the tail sources sit at most 0.3 mV above the vss pin at ss_hot ("anslim
-design review", section 8). The tail risers are 3 to 5 um of Metal4 with via
-arrays at every junction, each pair half reaches the shared tail node through
-three cuts a source stripe, and every load resistor head has a row of cuts
-across its width.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Block
+     - Area
+     - Matching
+   * - limiting_cell_input
+     - 9,389 um2
+     - first pair interleaved ABBA with dummies, halves mirrored about the axis
+   * - limiting_cell
+     - 9,285 um2
+     - as the input cell
+   * - output_stage
+     - 3,839 um2
+     - pair interleaved ABBA between dummies, loads side by side at the output edge
+   * - opamp
+     - 2,990 um2
+     - input pair as a cross-coupled quad with dummies, folded sinks ABBA, mirror interleaved
+   * - ptat_sensor
+     - 2,117 um2
+     - 3 x 3 array of equal units, the single device at the centre
+   * - bias
+     - 6,210 um2
+     - every ratio a count of 5 um units, reference bank in rows A B B A
+
+In each limiting cell the first pair is interleaved with dummies at the
+centre, the two halves are mirrored about the horizontal axis with each
+side's loads and triode PMOS side by side, and the tails fill the rows above
+and below the core. Each cell's supply and ground enter on its axis of
+symmetry, vdd on Metal5 at the right edge and vss on Topmetal1 at the left,
+and each half has its own identical strap. vdd runs on Metal2 to Metal5 over
+the load-top row of each half, with a row of cuts at every layer change, and
+a Topmetal1 plate covers the vdd straps and trunk. Every tie strip of the
+tail banks carries Metal2 to Metal5 and Topmetal1, joined to a 25 um
+Topmetal1 plate on the left edge, so the tail sources sit at most 0.3 mV
+above the vss pin at ss_hot ("anslim design review", section 8). The tail
+risers are 3 to 5 um of Metal4 with via arrays at every junction, each pair
+half reaches the shared tail node through three cuts a source stripe, and
+every load resistor head has a row of cuts across its width.
+
+The output stage's pair straddles the axis between two 3 um Metal4 tail
+risers, with the squelch row and four tail rows stacked on each side. Both
+loads sit at the edge where the driver is, mirrored about the axis, and the
+outputs run straight to that edge at equal lengths. vss enters on a
+Topmetal1 trunk at the left edge and vdd on a Topmetal1 plate over the core,
+both on the axis. Every gate of the pair has its own cut along the gate bar,
+and each load head two rows of cuts, so the RC netlist stays within 0.07 dB
+and 3.5 % of bandwidth of the capacitance-only one.
+
+The op-amp's input pair is a cross-coupled quad in its own n-well on the
+tail node, A over B and B over A, with a dummy finger at each row end. The
+folded sinks share one gate bar in two-finger units, and the PMOS mirror
+interleaves its two devices in a well of its own on the axis. The Miller
+capacitor's top plate is the zero resistor's node, so the output carries
+the bottom plate.
+
+The sensor's pair is nine equal units of 95 um by 0.26 um, the single device
+at the centre of a 3 x 3 array and the eight-fold device around it, each unit
+in its own n-well tied to its source. A substrate tie grid runs between the
+wells. The two 20 uA copies are split in halves placed A B B A about the axis
+between dummies.
+
+In the bias block every mirror is a count of 5 um fingers. The reference
+diode and its 5x and 8x copies share four rows of 28 fingers at l = 2 um, in
+the order A B B A, so each centroid sits at the bank's middle, and the
+cascodes follow in two-finger units in the same order. The vbn source row
+interleaves its 45 fingers with the 8 of its diode under one gate bar. vbn
+and vbp leave the block from their diodes' gate links on Metal4, where no
+current flows, so the drop that each diode's current makes in its own
+wiring stays out of every copy, and the vbn diode's ground runs to the vss
+trunk on Topmetal1 ("anslim design failures", section 11).
 
 The straps are sized against the current densities of "SG13G2 Process
 Specification" (section 2.15), which are given there for 11 years at 105 C and
 are halved here for 125 C, to 1 mA/um on Metal2 to Metal5 and 0.2 mA a cut.
+Magic writes a LEF abstract of each block from its GDS (``make lef``), and
+each configuration's lef check judges it. The sequencer's routed layout is
+the flow's and is not checked by LVS.
 
-The second cell is shown below.
+The drawn blocks are shown below, each from its own ``make layout-plot-NAME``.
 
-.. image:: limiting_cell.png
+.. image:: layout_limiting_cell.png
+
+.. image:: layout_output_stage.png
+
+.. image:: layout_opamp.png
+
+.. image:: layout_ptat_sensor.png
+
+.. image:: layout_bias.png
 
 8. Model
 ========

@@ -7,7 +7,6 @@ import json
 import re
 import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
@@ -41,8 +40,6 @@ BENCH_SOURCES = {
     "sequencer": "logic",
     "flow":      "logic",
 }
-LAYOUT_PLOT    = Path(__file__).resolve().parent.parent / "layout" / "plot.py"
-LAYOUT_CELL    = "limiting_cell"
 EXTRACTED_CELL = re.compile(r"^\* (\S+), extracted\b", re.MULTILINE)
 SAMPLE_SET     = re.compile(r"^(\S.*), \w+ of (\d+) samples$")
 
@@ -408,26 +405,6 @@ def draw_wakeup(columns, path, corner, conditions, footer):
     finish(figure, path, footer)
 
 
-def draw_layout(gds, path, footer):
-    """The drawn cell through layout/plot.py, with the run named beneath it."""
-    with tempfile.TemporaryDirectory() as folder:
-        picture = Path(folder, "layout.png")
-        result = subprocess.run([sys.executable, str(LAYOUT_PLOT), str(gds), str(picture)],
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not picture.is_file():
-            raise DatasheetError(f"layout/plot.py failed on {gds}: {result.stderr.strip()[-300:]}")
-        image = plt.imread(picture)
-    height, width = image.shape[:2]
-    figure = plt.figure(figsize=(width / DPI, (height + 24) / DPI), dpi=DPI)
-    axes = figure.add_axes((0, 24 / (height + 24), 1, height / (height + 24)))
-    axes.imshow(image)
-    axes.axis("off")
-    figure.text(0.01, 0.01, footer, fontsize=FOOTER_SIZE, color="dimgray")
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    print(f"wrote {path}")
-
-
 # ----------------------------------------------------------------------------
 # Provenance
 # ----------------------------------------------------------------------------
@@ -457,7 +434,6 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default=RUN_DEFAULT)
     parser.add_argument("out", nargs="?", default=OUT_DEFAULT)
     parser.add_argument("--config", help="configuration of the run (default signoff/NAME.toml from report.json)")
-    parser.add_argument("--layout", help="GDS of the drawn cell (default: build/gds beside the run's folder)")
     parser.add_argument("--name", help="the run as every plot and the table name it (default: its folder and commit)")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
@@ -487,7 +463,6 @@ def main(argv=None):
         except wake_post.WakeError as error:
             raise DatasheetError(str(error)) from None
         lines = electrical_rows(run, rows, report)
-        layout = need(Path(args.layout) if args.layout else run.parent.parent / "gds" / f"{LAYOUT_CELL}.gds")
         footer = args.name or f"run {shown(run)}, commit {commit()}"
 
         out.mkdir(parents=True, exist_ok=True)
@@ -499,7 +474,6 @@ def main(argv=None):
         draw_gain_temperature(laws, out / "gain_temperature.png", conditions, footer)
         draw_vctrl_temperature(laws, out / "vctrl_temperature.png", conditions, footer)
         draw_wakeup(wake, out / "wakeup.png", TYPICAL, conditions, footer)
-        draw_layout(layout, out / f"{LAYOUT_CELL}.png", footer)
         origin = f"{footer} (verdict {report.get('verdict')})"
         write_electrical(out / "electrical.rst", lines, origin)
         print(f"wrote {out / 'electrical.rst'}")
