@@ -7,7 +7,6 @@ limiting cell peaking and effective feedback, both cells in their places
 .include ../circuits/limiting_cell_input.sp
 .include ../circuits/limiting_cell.sp
 .include ../circuits/output_stage.sp
-.include load_probe.inc
 
 .param vdd = 1.2
 .param vcm = {vdd - 0.2}
@@ -46,17 +45,8 @@ Cwd1n     d1n   0     3f                            ; wire estimate
 Cwd2p     d2p   0     3f                            ; wire estimate
 Cwd2n     d2n   0     3f                            ; wire estimate
 
-* ----------------------------------------------------------------------------
-* Load PMOS threshold probe
-* ----------------------------------------------------------------------------
-vprobes   ps    0     {vdd}
-vprobed   ps    pd    0.05
-vprobeg   ps    pg    0
-xprobe    pd    pg    ps    load_probe
-
 .control
 save inp inn d1p d1n d2p d2n vdd vctrl xdut.tail1 xdut.tail2 xdut.tail3 xdut.tailf
-+ xdut.tap1a xdut.tap1b xdut.tap2a xdut.tap2b xdut.tap3a xdut.tap3b
 
 * operating point, inputs at their common mode
 op
@@ -64,19 +54,8 @@ let vtail1 = v(xdut.tail1)
 let vtail2 = v(xdut.tail2)
 let vtail3 = v(xdut.tail3)
 let vtailf = v(xdut.tailf)
-let taps = vector(6)
-let taps[0] = v(xdut.tap1a)
-let taps[1] = v(xdut.tap1b)
-let taps[2] = v(xdut.tap2a)
-let taps[3] = v(xdut.tap2b)
-let taps[4] = v(xdut.tap3a)
-let taps[5] = v(xdut.tap3b)
-let vgate = v(vdd) - v(vctrl)
-let vload = v(vdd) - vecmin(taps)
 let out1 = v(d1p) - v(d1n)
 let out2 = v(d2p) - v(d2n)
-set vgate = "$&vgate"
-set vload = "$&vload"
 set out1 = "$&out1"
 set out2 = "$&out2"
 echo "vctrl = $&v(vctrl)"
@@ -86,31 +65,6 @@ echo "vtail3 = $&vtail3"
 echo "vtailf = $&vtailf"
 let offset_input_mv = abs($out1) * 1000
 echo "offset_input_mv = $&offset_input_mv"
-
-* load threshold by linear extrapolation at peak gm
-save i(vprobed) v(ps) v(pg)
-dc vprobeg 0.2 1.1 2m
-let vsg = v(ps) - v(pg)
-let id = abs(i(vprobed))
-let gm = deriv(id)
-let gmpk = vecmax(gm)
-let vt = 0
-let k = 0
-let n = length(gm)
-while k < n
-  if gm[k] >= gmpk
-    let vt = vsg[k] - id[k] / gm[k] - 0.025
-  end
-  let k = k + 1
-end
-if gmpk > 0
-  let overdrive = $vgate - vt
-  let vload_margin = overdrive - $vload
-  echo "load_overdrive = $&overdrive"
-  echo "vload_margin = $&vload_margin"
-else
-  echo "error: the threshold probe never conducts"
-end
 
 * response of each cell under test, the input cell first
 save inp inn d1p d1n d2p d2n

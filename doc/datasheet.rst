@@ -151,7 +151,7 @@ corners of sign-off combine them as section 4 lists.
 =============================
 
 The characteristics below are those of the sign-off in the CI run on commit
-db298d4, which also drew every plot of this datasheet, at four corners: tt
+ae30000, which also drew every plot of this datasheet, at four corners: tt
 (1.20 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, 0 C) and ff_cold
 (1.32 V, 0 C), with the worst-case passives at the slow corners and the best-
 case ones at the fast corner. Every analog block (both limiting cells, the
@@ -184,10 +184,13 @@ The offset is untrimmed and DC coupling carries it to the output. Its three
 sigma at the output-stage input misses the project's own 110 mV row, as
 signoff/pending records, while every mismatch row of the specification holds
 in all 30 samples. The same offset moves the crossings of the eye's centre
-line. With no mismatch the duty-cycle distortion is 0.03 to 0.04 % of the
+line. With no mismatch the duty-cycle distortion is 0.04 to 0.06 % of the
 unit interval at every corner, and over the 30 samples at ss_cold it exceeds
-10 % in 2 (15.2 % in sample 12 and 11.4 % in sample 28), so the project's
-row dcd_mismatch (29 of 30) is missed and listed.
+10 % in 6 (18.3 % in sample 27 and 16.4 % in sample 3 the largest), so the
+project's row dcd_mismatch (29 of 30) is missed and listed. These samples are
+other draws of the same devices than those of earlier runs, because the kit
+draws mismatch instance by instance in netlist order and the extracted
+blocks changed that order.
 
 The eye of the sample with the largest duty-cycle distortion among the 30
 samples of eye_mismatch and dcd_mismatch at ss_cold is shown below, with the
@@ -200,11 +203,12 @@ interval.
 The drift row holds at each process and supply corner, so the locked row
 gain_drift_supply runs tempsweep at tt, ss_cold and ff_cold at both 1.08 V and
 1.32 V. It is met at five of the six points and missed at ss_cold and 1.32 V,
-where the channel drifts 2.09 dB, and only 1 of 30 mismatch samples there
-stays within 1.5 dB. The tails' drain-induced threshold shift lifts the gain
+where the channel drifts 2.09 dB, and only 4 of 30 mismatch samples there
+stay within 1.5 dB. The tails' drain-induced threshold shift lifts the gain
 with the supply beside the law's own supply term, and four attempts on the
-law and the tails did not meet the row with every other row held
-(doc/failures.rst, section 9). Both rows are listed in signoff/pending. At ff,
+law and the tails did not meet the row with every other row held, nor did
+four more on a loop that trims the tails ("anslim design failures",
+section 9). Both rows are listed in signoff/pending. At ff,
 1.08 V and 125 C with best-case passives the load overdrive falls to 0.041 V
 against 0.05 V (ctrl, outside CI), also listed.
 
@@ -254,7 +258,7 @@ behavioural model of the blocks it wakes, and by a reset test that counts any
 unknown output as a failure. Both ended with no failure. It is placed and
 routed by the kit's stock OpenROAD flow (flow/) at 100 MHz with a 5 % derate,
 timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the
-CI run on commit db298d4 the worst setup slack is 6.98 ns, the worst hold
+CI run on commit ae30000 the worst setup slack is 6.98 ns, the worst hold
 slack 0.099 ns at the fast library, and the router leaves no violation. The
 flow's own LVS target fails as installed and is not run, so the sequencer's
 layout is not checked against its netlist.
@@ -271,7 +275,7 @@ threshold corner. vctrl against temperature at each corner is shown below.
 
 The gain against temperature at each corner is shown below, with the law
 working and with vctrl held at its 27 C value, from the model bench's
-transistor runs in the CI run on commit db298d4. Without the law the channel
+transistor runs in the CI run on commit ae30000. Without the law the channel
 loses 6 to 7 dB from 0 C to 125 C, and with it 0.6 to 0.9 dB. The slow corners
 differ only in temperature, which the sweep sets, so ss_hot and ss_cold share
 one line.
@@ -407,9 +411,9 @@ on the same grid. It also runs nine points that the fit never uses, at 12, 62
 and 112 C on the law and 45 mV either side, and compares the whole channel
 from the 50 ohm source's EMF, so that the model's input capacitance counts.
 model_gain is the largest gain difference up to 5 GHz over all three. The
-cards of the CI run on commit db298d4 are committed in model/cards, one a
+cards of the CI run on commit ae30000 are committed in model/cards, one a
 corner, and ``make model-cards`` writes them again from a sign-off run. The
-model's gain is within 0.38 dB of the transistors up to 5 GHz at every
+model's gain is within 0.50 dB of the transistors up to 5 GHz at every
 corner, and within 0.24 dB at 10 MHz, as the following table of that run
 lists.
 
@@ -425,27 +429,27 @@ lists.
      - Error at 10 MHz
    * - tt
      - 0.433 V
-     - 0.30 dB
-     - 0.18 dB
-     - 0.35 dB
-     - 0.23 dB
+     - 0.34 dB
+     - 0.16 dB
+     - 0.50 dB
+     - 0.24 dB
    * - ss_hot
      - 0.221 V
+     - 0.46 dB
      - 0.30 dB
-     - 0.16 dB
-     - 0.38 dB
+     - 0.30 dB
      - 0.23 dB
    * - ss_cold
      - 0.221 V
+     - 0.46 dB
      - 0.30 dB
-     - 0.16 dB
-     - 0.38 dB
+     - 0.30 dB
      - 0.23 dB
    * - ff_cold
      - 0.656 V
-     - 0.29 dB
-     - 0.20 dB
-     - 0.19 dB
+     - 0.22 dB
+     - 0.14 dB
+     - 0.27 dB
      - 0.12 dB
 
 The model has ports inp, inn, outp, outn, vctrl, squelch, vdd and vss, takes

@@ -507,8 +507,10 @@ following table gives each with the row or run that now covers it.
      - One probe, a load device read by extrapolation at peak gm
        (benches/load_probe.inc), and iref fed from the corner's supply in
        every bench.
-     - ctrl (load_overdrive, iref_headroom_v, 0.335 V at ss_cold), cell,
-       tempsweep
+     - ctrl (load_overdrive, iref_headroom_v, 0.335 V at ss_cold) and
+       tempsweep. The cell bench dropped its copy of the probe, whose
+       figures no row read, because its sweep of 450 operating points
+       doubled each run on the RC netlists.
    * - 23
      - The model was compared only at the 36 points it was fitted on, and
        from the cells' gates, so an over-fitted surface or a wrong input

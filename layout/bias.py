@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
-from limiting_cell import (OUTPUT, PAD, STRAP, TIE, TOP_CUT, WELL_MARGIN, WELL_TIE,  # noqa: E402
-                           Device, Frame, Placed, centre, snap, strap, top_cuts, tie)
+from limiting_cell import (PAD, TIE, WELL_MARGIN, WELL_TIE,  # noqa: E402
+                           Device, Frame, Placed, centre, snap, strap, top_cuts, tie, write_cell)
 
 # ----------------------------------------------------------------------------
 # Units and order
@@ -372,13 +372,8 @@ def build():
     draw_supply(top, wiring, left, max(right, mirror_right, cascode_right, pmos_right) + 1.6,
                 x_vbn, [y_vbn, y + 2.4 + 1.1 + 2.9], pin, rail)
 
-    library = gdstk.Library("bias", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    path = OUTPUT / "bias.gds"
-    build().write_gds(path)
-    print(f"wrote {path}")
+    write_cell(build())

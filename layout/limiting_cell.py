@@ -156,7 +156,8 @@ def convert(source, name):
                 points = [(point.x * KLAYOUT.dbu, point.y * KLAYOUT.dbu) for point in polygon.each_point_hull()]
                 cell.add(gdstk.Polygon(points, info.layer, info.datatype))
             shapes.next()
-    active = merged(source, "activ") or merged(source, "body")
+    # a MIM capacitor has neither active nor body, so its box is the bottom plate
+    active = merged(source, "activ") or merged(source, "body") or merged(source, "m5")
     return cell, active[0], merged(source, "m1"), merged(source, "poly")
 
 
@@ -858,17 +859,22 @@ def build(name):
     sinks = draw_sinks(top, at)
     draw_ring(top, at, draw_adaptive(top, at, sinks))
     draw_supply(top, at)
-    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    return top
+
+
+def write_cell(top):
+    """The top cell and every cell below it into build/gds/NAME.gds."""
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
-    return library
+    path = OUTPUT / f"{top.name}.gds"
+    library.write_gds(path)
+    print(f"wrote {path}")
 
 
 if __name__ == "__main__":
-    OUTPUT.mkdir(parents=True, exist_ok=True)
     common = dict(SIZES)
     for name, changes in VARIANTS.items():
         SIZES.clear()
         SIZES.update(common, **changes)
-        path = OUTPUT / f"{name}.gds"
-        build(name).write_gds(path)
-        print(f"wrote {path}")
+        write_cell(build(name))

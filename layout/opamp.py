@@ -9,8 +9,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 from limiting_cell import (  # noqa: E402
-    BAR_FAR, BAR_NEAR, CONTACT, KLAYOUT, LAYER, OUTPUT, STACK_PAD, TIE, TOP_CUT, WELL_MARGIN, WELL_TIE,
-    Device, Frame, Placed, PlacedResistor, centre, resistor, snap, strap, tie, top_cuts)
+    BAR_FAR, BAR_NEAR, CONTACT, STACK_PAD, TIE, TOP_CUT, WELL_MARGIN, WELL_TIE,
+    Device, Frame, Placed, PlacedResistor, centre, resistor, snap, strap, tie, top_cuts, write_cell)
 
 NAME = "opamp"
 
@@ -61,26 +61,11 @@ def mos(name, fingers=None):
     return Device(kind, w=snap(w / ng * count), l=l, ng=count)
 
 
-# The kit's cmim has neither active nor body, so it gets its own reader.
-# Its metal5 is the bottom plate and its topmetal1 the top plate.
+# The kit's cmim: its metal5 is the bottom plate and its topmetal1 the top
+# plate, and its box is the bottom plate.
 def capacitor(w, l):
-    source = KLAYOUT.create_cell("cmim", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
-    cell = gdstk.Cell(f"cmim_w{w}_l{l}".replace(".", "p"))
-    plate = None
-    for index in KLAYOUT.layer_indexes():
-        info = KLAYOUT.get_info(index)
-        shapes = source.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                polygon = shape.polygon.transformed(shapes.trans())
-                points = [(point.x * KLAYOUT.dbu, point.y * KLAYOUT.dbu) for point in polygon.each_point_hull()]
-                cell.add(gdstk.Polygon(points, info.layer, info.datatype))
-                if (info.layer, info.datatype) == LAYER["m5"]:
-                    box = polygon.bbox().to_dtype(KLAYOUT.dbu)
-                    plate = (box.left, box.bottom, box.right, box.top)
-            shapes.next()
-    return SimpleNamespace(cell=cell, plate=plate)
+    device = Device("cmim", w=w, l=l)
+    return SimpleNamespace(cell=device.cell, plate=device.box)
 
 
 # ----------------------------------------------------------------------------
@@ -551,13 +536,8 @@ def build():
     draw_compensation(frame, at)
     draw_buses(frame, at)
     draw_supply(top, at)
-    library = gdstk.Library(NAME, unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    path = OUTPUT / f"{NAME}.gds"
-    build().write_gds(path)
-    print(f"wrote {path}")
+    write_cell(build())

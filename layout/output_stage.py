@@ -10,9 +10,8 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).parent))
 from limiting_cell import (BAR_FAR, CUT, HEAD, PAD, TIE, TOP_CUT, WIDE_STRAP, Device, Frame,  # noqa: E402
                            Placed, PlacedResistor, centre, crossings, cut_row, cut_rows, free_spans,
-                           resistor, snap, strap, tie, top_cuts)
+                           resistor, snap, strap, tie, top_cuts, write_cell)
 
-OUTPUT = Path("build/gds")
 NAME = "output_stage"
 
 # ----------------------------------------------------------------------------
@@ -332,13 +331,8 @@ def build():
         draw_bank(top, at, side)
     draw_ring(top, at)
     draw_supply(top, at)
-    library = gdstk.Library(NAME, unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    path = OUTPUT / f"{NAME}.gds"
-    build().write_gds(path)
-    print(f"wrote {path}")
+    write_cell(build())

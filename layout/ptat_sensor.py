@@ -8,8 +8,8 @@ from types import SimpleNamespace
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
-from limiting_cell import (BAR_FAR, BAR_NEAR, CONTACT, OUTPUT, STRAP, TIE, WELL_MARGIN,  # noqa: E402
-                           WELL_TIE, Device, Frame, Placed, centre, cut_row, snap, tie)
+from limiting_cell import (BAR_FAR, BAR_NEAR, CONTACT, STRAP, TIE, WELL_MARGIN,  # noqa: E402
+                           WELL_TIE, Device, Frame, Placed, centre, cut_row, snap, tie, write_cell)
 
 NAME = "ptat_sensor"
 
@@ -289,13 +289,8 @@ def build():
     top = gdstk.Cell(NAME)
     array = draw_array(top)
     draw_copies(top, array)
-    library = gdstk.Library(NAME, unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    path = OUTPUT / f"{NAME}.gds"
-    build().write_gds(path)
-    print(f"wrote {path}")
+    write_cell(build())

@@ -13,11 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
 # Each cell is an ideal differential gain with an output offset and a pole at
-# 10 GHz, so gain and offset at 10 MHz are known to 1e-6. The probe is a
-# level-1 PMOS whose extrapolated threshold is its vto.
+# 10 GHz, so gain and offset at 10 MHz are known to 1e-6.
 STUBS = """\
-.model probe_pmos pmos level=1 vto=-0.45 kp=100u
-
 .subckt bias iref vbn vbp en vdd vss
 rvbn   vbn   vss   10k
 rvbp   vbp   vdd   10k
@@ -42,12 +39,6 @@ rtail1 tail1 vss   1k
 rtail2 tail2 vss   1k
 rtail3 tail3 vss   1k
 rtailf tailf vss   1k
-rtap1a tap1a vdd   1k
-rtap1b tap1b vdd   1k
-rtap2a tap2a vdd   1k
-rtap2b tap2b vdd   1k
-rtap3a tap3a vdd   1k
-rtap3b tap3b vdd   1k
 .ends stage
 
 .subckt limiting_cell_input inp inn outp outn vctrl vbn vdd vss
@@ -64,10 +55,6 @@ rinn   inn   vss   1e12
 routp  outp  vdd   100
 routn  outn  vdd   100
 .ends output_stage
-
-.subckt load_probe d g s
-m1     d     g     s     s     probe_pmos w=72u l=0.13u
-.ends load_probe
 """
 
 
@@ -101,7 +88,6 @@ def test_gains_and_offsets_of_both_cells(tmp_path):
     assert number(printed, "gain_cell_db") == pytest.approx(13.9794, abs=1e-3)
     assert number(printed, "offset_input_mv") == pytest.approx(3.0, abs=1e-3)
     assert number(printed, "offset_cell_mv") == pytest.approx(2.0, abs=1e-3)
-    assert number(printed, "load_overdrive") == pytest.approx(0.15, abs=2e-3)
 
 
 def test_signs_and_an_inverting_cell(tmp_path):

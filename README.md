@@ -32,6 +32,9 @@ amplifier adds the scaled sensor difference, less a pedestal current, to the
 source-gate voltage of a replica of the load PMOS, so the load overdrive follows
 temperature alone. A SystemVerilog sequencer on a 100 MHz clock wakes the
 channel from power-down and releases the output squelch after a fixed count.
+Every analog block is drawn by its own script and signed off alone, with a
+LEF abstract of each, and circuits/anslim.sym places the macro in an xschem
+schematic.
 
 The block diagram is shown below.
 
@@ -68,83 +71,96 @@ The ports of the analog top cell are listed in the following table.
 
 The locked rows and the project's own review rows are listed in the following
 table, each with its worst figure over the corners where it runs, from the CI
-run recorded in section 5 (commit db298d4).
+run recorded in section 5 (commit ae30000). Every analog block is simulated
+from its capacitance-only extracted netlist (Magic, equal fingers joined as
+section 3 describes). The summing network of the control path, between the
+drawn sensor and op-amp, and the wires between blocks are still schematic,
+the wires as estimated loads.
 
 | Row | Limit | Worst figure | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| eye_typical, eye opening at tt | at least 70 % | 99.9 % | tt | | C-only cells |
-| eye_corners, eye opening | at least 70 % | 99.9 % | tt | 99.9 to 100.1 % | C-only cells |
-| gain, low-frequency gain | at least 24 dB | 26.7 dB | ss_hot | 26.7 to 28.9 dB | C-only cells |
-| gain_drift, 0 C to 125 C | at most 1.5 dB | 0.88 dB | ff_cold | 0.56 to 0.88 dB | C-only cells |
-| gain_drift_supply, 0 C to 125 C at 1.08 V and 1.32 V (unmet) | at most 1.5 dB | 2.09 dB | ss_cold, 1.32 V | 0.28 to 2.09 dB | C-only cells |
-| bandwidth, -3 dB | at least 3 GHz | 3.51 GHz | ss_hot | 3.51 to 4.88 GHz | C-only cells |
-| bandwidth_stretch (stretch, unmet) | at least 5 GHz | 3.51 GHz | ss_hot | 3.51 to 4.88 GHz | C-only cells |
-| opamp_phase_margin | at least 55 deg | 64.1 deg | ff_cold | 64.1 to 73.2 deg | schematic loop, C-only cells as gate load |
-| mismatch_gain, 30 samples at 22 dB | at least 29 of 30 | 30 of 30, lowest sample 26.05 dB (sample 12) | ss_cold | | C-only cells, fingers joined |
-| wakeup, enable to settled tone | at most 200 ns | 135.8 ns | ss_hot | 133.0 to 135.8 ns | C-only cells with the sequencer |
-| active_power | at most 40 mW | 24.7 mW | tt | | C-only cells |
-| sleep_current (stretch) | at most 5 uA | 4.80 uA | tt | | C-only cells |
-| vctrl_range, margin to the op-amp output range | at least 0 mV | 35.6 mV | ss, 0 C | 35.6 to 446 mV | schematic control path, C-only cells as gate load |
-| cell_stability, peaking of each cell | at most 1 dB | 0.22 dB | ff_cold, 125 C | 0 to 0.22 dB | C-only cells |
+| eye_typical, eye opening at tt | at least 70 % | 99.9 % | tt | | extracted blocks |
+| eye_corners, eye opening | at least 70 % | 99.9 % | ff_cold | 99.9 to 100.2 % | extracted blocks |
+| gain, low-frequency gain | at least 24 dB | 26.7 dB | ss_hot | 26.7 to 28.9 dB | extracted blocks |
+| gain_drift, 0 C to 125 C | at most 1.5 dB | 0.88 dB | ff_cold | 0.56 to 0.88 dB | extracted blocks |
+| gain_drift_supply, 0 C to 125 C at 1.08 V and 1.32 V (unmet) | at most 1.5 dB | 2.09 dB | ss_cold, 1.32 V | 0.28 to 2.09 dB | extracted blocks |
+| bandwidth, -3 dB | at least 3 GHz | 3.37 GHz | ss_hot | 3.37 to 4.70 GHz | extracted blocks |
+| bandwidth_stretch (stretch, unmet) | at least 5 GHz | 3.37 GHz | ss_hot | 3.37 to 4.70 GHz | extracted blocks |
+| opamp_phase_margin | at least 55 deg | 64.0 deg | ff_cold | 64.0 to 72.8 deg | extracted blocks, schematic summing network |
+| mismatch_gain, 30 samples at 22 dB | at least 29 of 30 | 30 of 30, lowest sample 25.18 dB (sample 27) | ss_cold | | extracted blocks, fingers joined |
+| wakeup, enable to settled tone | at most 200 ns | 136.6 ns | ss_hot | 133.8 to 136.6 ns | extracted blocks with the sequencer |
+| active_power | at most 40 mW | 24.7 mW | tt | | extracted blocks |
+| sleep_current (stretch) | at most 5 uA | 4.97 uA | tt | | extracted blocks |
+| vctrl_range, margin to the op-amp output range | at least 0 mV | 35.6 mV | ss, 0 C | 35.6 to 446 mV | extracted blocks, schematic summing network |
+| cell_stability, peaking of each cell | at most 1 dB | 0.22 dB | ff_cold, 125 C | 0 to 0.22 dB | extracted blocks |
 | cell_stability on the RC netlists | at most 1 dB | 0.23 dB | ff_cold, 125 C | 0 to 0.23 dB | RC cells |
-| model_gain, model against transistors up to 5 GHz | at most 1 dB | 0.38 dB | ss_hot | 0.29 to 0.38 dB | model, fitted to the C-only cells |
+| model_gain, model against transistors up to 5 GHz | at most 1 dB | 0.50 dB | tt | 0.27 to 0.50 dB | model, fitted to the extracted blocks |
 | sequencer_bench | 0 failures | 0 | | | Icarus, RTL |
 | sequencer_setup, slow and fast | at least 0 ns | 6.98 ns | | | routed sequencer |
 | sequencer_hold, slow and fast | at least 0 ns | 0.099 ns | | | routed sequencer |
 | sequencer_routing | 0 violations | 0 | | | routed sequencer |
-| load_overdrive (review) | at least 0.05 V | 0.072 V | ff_cold, 125 C | 0.072 to 0.385 V | schematic control path |
-| feedback_k (review) | 0.35 to 0.95 | 0.77 | ff_cold, 125 C | 0.60 to 0.77 | C-only cells |
-| tail_headroom (review) | at least 0.1 V | 0.121 V | ss_hot | 0.121 to 0.372 V | C-only cells |
-| dcd, duty-cycle distortion with no mismatch (review) | at most 10 % | 0.043 % | ss_cold | 0.033 to 0.043 % | C-only cells |
-| rc_gain_input, input cell gain (review) | at least 12.296 dB | 12.62 dB | ss_hot, 125 C | 12.62 to 13.33 dB | RC cells |
-| rc_gain_cell, second cell gain (review) | at least 11.811 dB | 12.17 dB | ss_hot, 0 C | 12.17 to 13.54 dB | RC cells |
-| rc_offset_input, nominal offset (review) | at most 2 mV | 0.64 mV | ff_cold, 125 C | 0.40 to 0.64 mV | RC cells |
-| rc_offset_cell, nominal offset (review) | at most 2 mV | 1.40 mV | ff_cold, 125 C | 0.77 to 1.40 mV | RC cells |
-| stage_offset, 3 sigma (review, unmet) | at most 110 mV | 157 mV | ss_cold | worst sample 135 mV (sample 12) | C-only cells, fingers joined |
+| eye_schematic, the xschem testbench's eye at tt | at least 70 % | 99.9 % | tt | | extracted blocks |
+| load_overdrive (review) | at least 0.05 V | 0.072 V | ff_cold, 125 C | 0.072 to 0.385 V | schematic summing network |
+| feedback_k (review) | 0.35 to 0.95 | 0.55 | ss, 0 C | 0.55 to 0.72 | extracted blocks |
+| tail_headroom (review) | at least 0.1 V | 0.121 V | ss_hot | 0.121 to 0.372 V | extracted blocks |
+| dcd, duty-cycle distortion with no mismatch (review) | at most 10 % | 0.063 % | ss_cold | 0.043 to 0.063 % | extracted blocks |
+| stage_offset, 3 sigma (review, unmet) | at most 110 mV | 214 mV | ss_cold | worst sample 173 mV (sample 27) | extracted blocks, fingers joined |
 
-In that run both limiting cells are their capacitance-only extracted
-netlists (Magic, fingers joined as section 3 describes) in the channel's
-configuration, and their RC netlists (one instance a finger, every wire and
-via resistive) in signoff/limiting_cell_rc.toml. The output stage, the
-control path and the bias are schematics with the kit's junction areas and
-estimated wire loads. signoff labels every row of the channel's
-configuration "on the schematic", and notes beside them which blocks had no
-layout extracted; the figures themselves are those of the extracted cells.
-The corners are the locked set (tt at 1.2 V and 27 C, ss_hot at 1.08 V and
-125 C, ss_cold at 1.08 V and 0 C, ff_cold at 1.32 V and 0 C, with wcs
-passives at ss and bcs at ff).
+The drawn blocks' own rows are listed in the following table, each from its
+configuration in the same run, on the capacitance-only netlist and on the RC
+netlist (one instance a finger, every wire and via resistive).
+
+| Row | Limit | C only, worst | RC, worst | At |
+|---|---|---|---|---|
+| rc_gain_input, input cell gain | at least 12.296 dB | 12.60 dB | 12.62 dB | ss, 125 C |
+| rc_gain_cell, second cell gain | at least 11.811 dB | 12.11 dB | 12.17 dB | ss, 0 C |
+| rc_offset_input, nominal offset | at most 2 mV | 0 mV | 0.64 mV | ff_cold, 125 C |
+| rc_offset_cell, nominal offset | at most 2 mV | 0 mV | 1.40 mV | ff_cold, 125 C |
+| stage_gain, output stage from cell 2 into 150 fF | at least 0.9 dB | 1.41 dB | 1.51 dB | ss_hot |
+| stage_bandwidth | at least 8 GHz | 9.00 GHz | 8.75 GHz | ss_cold |
+| opamp_phase_margin, op-amp alone in its loop | at least 55 deg | 61.5 deg | 61.6 deg | ff_cold |
+| sensor_slope, va - vb from 0 C to 125 C | 190 to 230 uV/K | 204.6 to 210.7 uV/K | 204.5 to 210.6 uV/K | ff_cold, ss |
+| sensor_departure from a straight line | at most 0.5 mV | 0.19 mV | 0.19 mV | ff_cold |
+| bias_vbp_ratio, vbp copy against its ratio | at most 3 % | 1.0 % | 0.8 % | ss_cold, ff_cold |
+| bias_vbn_ratio, vbn copy against its ratio | at most 6 % | 4.8 % | 3.6 % | ss_cold |
 
 The RC gain floors are each cell's lowest capacitance-only gain over the
-corners and both temperature ends, less 0.3 dB. model_gain is the worst of
-three comparisons: the 36 points of the fit, nine points that the fit never
-uses (12, 62 and 112 C, at the law and 45 mV either side), and the whole
-channel from the 50 ohm source's EMF. At ss_hot these give 0.30, 0.16 and
-0.38 dB.
+corners and both temperature ends, less 0.3 dB. The output stage's floor is
+its 2.6 dB at tt less the 1.7 dB that a plain stage may lose from 0 C to
+125 C, which the cells' law covers. model_gain is the worst of three
+comparisons: the 36 points of the fit, nine points that the fit never uses
+(12, 62 and 112 C, at the law and 45 mV either side), and the whole channel
+from the 50 ohm source's EMF. At tt these give 0.34, 0.16 and 0.50 dB.
 
 The project's rows over mismatch samples are listed in the following table.
-Each runs 30 fixed-seed samples on the capacitance-only cells with their
-fingers joined, so the kit draws mismatch once for each device, as in the
-schematic. The schematic alone gives 62 mV of offset sigma at the
-output-stage input against 52 mV here (doc/design_review.rst, section 5).
-Two rows miss, and each failing sample stays in the count.
+Each runs 30 fixed-seed samples on the extracted blocks with their fingers
+joined, so the kit draws mismatch once for each device, as in the schematic.
+Three rows miss, and each failing sample stays in the count. The kit draws
+mismatch instance by instance in netlist order, so the four blocks that were
+extracted for this run changed which draw each device gets. The samples are
+therefore new draws of the same devices: with those four blocks as
+schematics the run gives the former figures exactly (157 mV of stage
+offset, 28 of 30 within the duty-cycle row, 1 of 30 within the drift row at
+1.32 V).
 
 | Row | Limit | Figure | Worst sample | At |
 |---|---|---|---|---|
-| eye_mismatch | at least 29 of 30 open to 70 % | 30 of 30 | 99.55 % (sample 28) | ss_cold |
-| dcd_mismatch (unmet) | at least 29 of 30 at 10 % of the unit interval or less | 28 of 30 | 15.2 % (sample 12), 11.4 % (sample 28) | ss_cold |
-| bandwidth_mismatch | at least 29 of 30 at 3 GHz | 30 of 30 | 3.27 GHz (sample 12) | ss_hot |
-| peaking_mismatch | at most 1 dB in every sample | 0 to 0.056 dB | 0.056 dB (sample 12) | ss_hot |
-| drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.17 dB (sample 30) | tt |
-| drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.24 dB (sample 3) | ff_cold |
-| drift_mismatch_supply (unmet) | at least 29 of 30 within 1.5 dB | 1 of 30 | 2.72 dB (sample 30) | ss_cold, 1.32 V |
+| eye_mismatch | at least 29 of 30 open to 70 % | 30 of 30 | 96.61 % (sample 27) | ss_cold |
+| dcd_mismatch (unmet) | at least 29 of 30 at 10 % of the unit interval or less | 24 of 30 | 18.3 % (sample 27), 16.4 % (sample 3) | ss_cold |
+| bandwidth_mismatch | at least 29 of 30 at 3 GHz | 30 of 30 | 3.23 GHz (sample 27) | ss_hot |
+| peaking_mismatch | at most 1 dB in every sample | 0 to 0.134 dB | 0.134 dB (sample 27) | ss_hot |
+| drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.06 dB (sample 13) | tt |
+| drift_mismatch | at least 29 of 30 within 1.5 dB | 30 of 30 | 1.38 dB (sample 26) | ff_cold |
+| drift_mismatch_supply (unmet) | at least 29 of 30 within 1.5 dB | 4 of 30 | 2.67 dB (sample 13) | ss_cold, 1.32 V |
 
-The horizontal eye width at the centre line falls to 84.3 % of the unit
-interval in sample 12, while its vertical opening stays at 99.6 %.
+The horizontal eye width at the centre line falls to 81.3 % of the unit
+interval in sample 27, while its vertical opening stays at 96.6 %.
 
 The channel's rows that the wiring moves were run on both netlists of the
 drawn cells, the capacitance-only ones that sign-off uses and Magic's RC
-netlists, with `make rc-compare` on commit 29b55c7 (the RC netlists hold one
-instance a finger, so this is not a CI run). They agree within 0.3 dB and
+netlists, with `make rc-compare` on commit 29b55c7, before the other blocks
+were drawn (the RC netlists hold one instance a finger, so this is not a CI
+run). They agree within 0.3 dB and
 5 % at every corner, as the following table shows.
 
 | Row | At | C only | RC | RC less C |
@@ -220,13 +236,27 @@ eye at the typical corner is shown below.
 
 ![eye at tt](doc/eye_tt.png)
 
-The drawn second cell is shown below, from the CI run of section 5. The first
-pair is interleaved with dummies at the centre, the two halves are mirrored
-about the horizontal axis with each side's loads and triode PMOS side by side,
-and the tails fill the rows above and below the core. The input cell is 9,389
-um2 and the second cell 9,285 um2.
+Every analog block is drawn by a script of its own in layout/, and its area
+(LVS figure of the CI run of section 5) is listed in the following table.
+The datasheet's layout section describes each drawing.
 
-![limiting cell layout](doc/limiting_cell.png)
+| Block | Area | Drawn by |
+|---|---|---|
+| limiting_cell_input | 9,389 um2 | layout/limiting_cell.py |
+| limiting_cell | 9,285 um2 | layout/limiting_cell.py |
+| output_stage | 3,839 um2 | layout/output_stage.py |
+| opamp | 2,990 um2 | layout/opamp.py |
+| ptat_sensor | 2,117 um2 | layout/ptat_sensor.py |
+| bias | 6,210 um2 | layout/bias.py |
+
+The drawn blocks are shown below (`make layout-plot`): the second limiting
+cell, the output stage, the op-amp, the sensor and the bias block.
+
+![limiting cell layout](doc/layout_limiting_cell.png)
+![output stage layout](doc/layout_output_stage.png)
+![op-amp layout](doc/layout_opamp.png)
+![PTAT sensor layout](doc/layout_ptat_sensor.png)
+![bias layout](doc/layout_bias.png)
 
 Rows that are not built yet, budgets that the design misses and parts of the
 specification still to come stand in [signoff/pending](signoff/pending), which CI
@@ -235,24 +265,28 @@ and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ## 3. Sign-off
 
-The project needs `signoff`, the sign-off command, on PATH. It runs three
-configurations. signoff/anslim.toml runs every bench at each locked corner,
-with a fixed-seed mismatch run where a row asks for one, and holds each figure
-to the locked limits in signoff/anslim.limits.toml. signoff/limiting_cell.toml
-checks the two drawn cells (DRC, LVS and capacitance extraction) and holds the
-extracted cells to the locked limits in signoff/limiting_cell.limits.toml. Its
-planted faults are a layout slip caught by LVS and a circuit slip caught by the
-cell bench. signoff/limiting_cell_rc.toml extracts the same GDS with wiring
-resistance and holds each cell's gain to no more than 0.3 dB below the lowest
-figure of its capacitance-only netlist over the corners, and each cell's
-nominal output offset to 2 mV. Its planted fault is a supply slip, the lower
-half's load tops reaching Metal5 through one via stack, caught by the offset
-row. The channel's configuration plants two more, a load replica of the
-wrong length, which shifts the gain law that the model is fitted to and is
-caught by gain_drift, and a squelch released one count early, caught by the
-sequencer's bench. The last line of each run is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is listed in
-signoff/pending.
+The project needs `signoff`, the sign-off command, on PATH. It runs eight
+configurations, listed in the following table. Each includes its copy of the
+locked limits of the same name (the RC ones the limiting cell's and the
+op-amp's), and
+the last line of each run is its verdict. Only SIGNOFF PASS is signed off,
+and SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+| Configuration | Judges | Planted faults |
+|---|---|---|
+| signoff/anslim.toml | every channel bench at each locked corner, with fixed-seed mismatch where a row asks for one, every analog block from its capacitance-only extraction | a load replica of the wrong length (gain_drift), a squelch released one count early (sequencer bench) |
+| signoff/limiting_cell.toml | both limiting cells: DRC, LVS, extraction, LEF and the cell bench | an open load tap (LVS), an oversized feedback pair (cell_stability) |
+| signoff/output_stage.toml | the output stage alone, gain and bandwidth from cell 2 into 150 fF a side | |
+| signoff/opamp.toml | the op-amp alone, the locked phase margin into both cells' gates | |
+| signoff/ptat_sensor.toml | the sensor alone, its slope and straightness from 0 C to 125 C | one unit of the eight wired to the single device's side (LVS) |
+| signoff/bias.toml | the bias block alone, each copy against iref times its drawn ratio | |
+| signoff/limiting_cell_rc.toml | both cells on their RC netlists: gain floors and nominal offsets | the lower half's load tops on one via stack (rc_offset_input) |
+| signoff/blocks_rc.toml | the output stage, sensor, op-amp and bias on their RC netlists, each held to its own rows and the op-amp to the locked phase margin | |
+
+The RC gain floors of the cells are each cell's lowest capacitance-only gain
+over the corners and both temperature ends, less 0.3 dB. Each drawn block
+also has its own rows on its RC netlist at the same limits as in its own
+configuration.
 
 Magic writes one instance for each finger, about 930 for a cell, which made a
 single eye run take more than ten minutes. scripts/merge_fingers.py joins the
@@ -297,12 +331,14 @@ Other targets are listed in the following table.
 |---|---|
 | `make tables` | sg13_lv gm/ID, fT, capacitance-per-gm and delay tables in build/tables (generated, not committed) |
 | `make rtl` | Icarus image of the sequencer for d_cosim |
-| `make layout` | both limiting cells as GDS in build/gds (never committed) |
+| `make layout` | every drawn block as GDS in build/gds (never committed) |
+| `make lef` | Magic's LEF abstract of every drawn block in build/lef |
 | `make extract` | Magic's netlists in build/extracted and the merged ones in build/merged |
+| `make xschem` | the netlist of benches/anslim_eye.sch in build/xschem, which the channel's configuration runs |
 | `make extract-rc` | Magic's RC netlists in build/extracted_rc |
 | `make rc-split` | the channel's ac at one corner with the wiring of one net group at a time, `CORNER=ss_hot` |
 | `make rc-compare` | the channel's ac and tempsweep rows at every corner on both netlists of the cells, about 25 minutes on 4 cores |
-| `make layout-plot` | build/limiting_cell.png from the drawn cell |
+| `make layout-plot` | doc/layout_NAME.png of each drawn block, one target each (`make layout-plot-bias`) |
 | `make flow` | the sequencer through the OpenROAD flow in build/flow, about 2 minutes on 2 cores |
 | `make model-prbs` | PRBS15 eyes on the model at tt, ss_hot and ss_cold from 5 to 20 Gb/s, about 25 minutes on 3 cores |
 | `make model-cards` | model/cards from the model bench of a sign-off run (MODEL_RECORDS, MODEL_RUN) |
@@ -313,9 +349,17 @@ Other targets are listed in the following table.
 | `make test` | unit tests of the measurement code, the finger merge, the model fit, the sequencer runner and the datasheet generator |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 
+The channel is placed in an xschem schematic from circuits/anslim.sym, with
+circuits/xschemrc on xschem's command line (`--rcfile`) or its lines in the
+user's own, so that the symbol's netlist includes circuits/anslim.sp.
+benches/anslim_eye.sch is such a testbench on the eye bench's stimulus
+(benches/eye_stimulus.inc), and `make xschem` netlists it for the channel's
+configuration, whose eye_schematic row holds it at tt. `make lef` gives each
+drawn block's size and pins for placement.
+
 The machine must have ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
 OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout's
-Python module, Magic and netgen for `signoff`, and the IHP SG13G2 kit under
+Python module, xschem, Magic and netgen for `signoff`, and the IHP SG13G2 kit under
 PDK_ROOT. Python packages (gdstk among them) come from requirements.txt,
 and .ci/run installs them together with the Debian packages it uses.
 
@@ -346,14 +390,14 @@ table.
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit a block, and the parents temp_control and anslim |
-| benches | plain ngspice decks, one a row group, and the d_cosim chain |
+| circuits | one SPICE subcircuit a block, the parents temp_control and anslim, and the channel's xschem symbol |
+| benches | plain ngspice decks, one a row group, the d_cosim chain, and the eye testbench schematic |
 | rtl | the wake-up sequencer and its d_cosim wrapper |
 | tb | the sequencer's self-checking testbench, reset test and runner |
 | flow | the sequencer's OpenROAD configuration, constraints and run script |
 | model | the Verilog-A model, its decks, and its cards for each corner (generated) |
-| layout | the gdstk script of both limiting cells, its picture and Magic's extraction set-up |
+| layout | one gdstk script a drawn block, the picture and LEF scripts, and Magic's extraction set-up |
 | scripts | gm/ID tables, eye and wake-up measures, eye plot, finger merge, RC split and comparison, offset split, run-log readers, model fit and bench, model PRBS eyes, datasheet plots |
 | tests | unit tests; tests/cases, tests/fixtures and tests/faults |
-| signoff | the three configurations, the locked limits copies, pending, and the crossed-corner and RC comparison configurations |
-| doc | datasheet with its plots and generated table, design review, design failures, the layout picture |
+| signoff | the eight configurations, the locked limits copies, pending, and the crossed-corner and RC comparison configurations |
+| doc | datasheet with its plots and generated table, design review, design failures, the layout pictures |
