@@ -151,7 +151,7 @@ corners of sign-off combine them as section 4 lists.
 =============================
 
 The characteristics below are those of the sign-off in the CI run on commit
-ae30000, which also drew every plot of this datasheet, at four corners: tt
+7f426c5, which also drew every plot of this datasheet, at four corners: tt
 (1.20 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, 0 C) and ff_cold
 (1.32 V, 0 C), with the worst-case passives at the slow corners and the best-
 case ones at the fast corner. Every analog block (both limiting cells, the
@@ -258,7 +258,7 @@ behavioural model of the blocks it wakes, and by a reset test that counts any
 unknown output as a failure. Both ended with no failure. It is placed and
 routed by the kit's stock OpenROAD flow (flow/) at 100 MHz with a 5 % derate,
 timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. In the
-CI run on commit ae30000 the worst setup slack is 6.98 ns, the worst hold
+CI run on commit 7f426c5 the worst setup slack is 6.98 ns, the worst hold
 slack 0.099 ns at the fast library, and the router leaves no violation. The
 flow's own LVS target fails as installed and is not run, so the sequencer's
 layout is not checked against its netlist.
@@ -275,7 +275,7 @@ threshold corner. vctrl against temperature at each corner is shown below.
 
 The gain against temperature at each corner is shown below, with the law
 working and with vctrl held at its 27 C value, from the model bench's
-transistor runs in the CI run on commit ae30000. Without the law the channel
+transistor runs in the CI run on commit 7f426c5. Without the law the channel
 loses 6 to 7 dB from 0 C to 125 C, and with it 0.6 to 0.9 dB. The slow corners
 differ only in temperature, which the sweep sets, so ss_hot and ss_cold share
 one line.
@@ -290,7 +290,7 @@ layout/ and passes DRC, LVS and the LEF check in its own sign-off
 configuration. The channel's configuration simulates each block from its
 capacitance-only extracted netlist, and signoff/limiting_cell_rc.toml and
 signoff/blocks_rc.toml run each block's own rows again on its RC netlist. The blocks' areas are listed in the
-following table (LVS figures of the CI run on commit ae30000).
+following table (LVS figures of the CI run on commit 7f426c5).
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +411,7 @@ on the same grid. It also runs nine points that the fit never uses, at 12, 62
 and 112 C on the law and 45 mV either side, and compares the whole channel
 from the 50 ohm source's EMF, so that the model's input capacitance counts.
 model_gain is the largest gain difference up to 5 GHz over all three. The
-cards of the CI run on commit ae30000 are committed in model/cards, one a
+cards of the CI run on commit 7f426c5 are committed in model/cards, one a
 corner, and ``make model-cards`` writes them again from a sign-off run. The
 model's gain is within 0.50 dB of the transistors up to 5 GHz at every
 corner, and within 0.24 dB at 10 MHz, as the following table of that run

@@ -71,7 +71,7 @@ The ports of the analog top cell are listed in the following table.
 
 The locked rows and the project's own review rows are listed in the following
 table, each with its worst figure over the corners where it runs, from the CI
-run recorded in section 5 (commit ae30000). Every analog block is simulated
+run recorded in section 5 (commit 7f426c5). Every analog block is simulated
 from its capacitance-only extracted netlist (Magic, equal fingers joined as
 section 3 describes). The summing network of the control path, between the
 drawn sensor and op-amp, and the wires between blocks are still schematic,
@@ -365,23 +365,25 @@ and .ci/run installs them together with the Debian packages it uses.
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses and calls `make check`, which runs the three
-sign-off configurations side by side and prints each log whole when all have
-ended. One timed run, on commit db298d4 in a fresh clone on this machine
-(8 cores) with an empty HOME and a copy of the lock beside it, took 18 min
-53 s in all, of which `make check` took 1126 s and the channel's spec check
-1066 s. It ended in SIGNOFF OPEN for signoff/anslim.toml, with 24 of the 28
-items of its spec check passed and the four left (gain_drift_supply,
-drift_mismatch_supply, dcd_mismatch and stage_offset) listed in
-signoff/pending, both of its faults caught. signoff/limiting_cell.toml and
-signoff/limiting_cell_rc.toml each ended in SIGNOFF PASS with every fault
-caught. The figures of section 2, the datasheet's plots and table, and the
-model cards in model/cards come from that run. The runs on the two commits
-after it, which change documents and pending reasons only, gave the same
-sign-off table in 21 min 58 s (421266e, with other simulations on the
-machine) and 25 min 5 s (0b92e65, make check 1499 s). The earlier runs on
-commits d250720, 0a78e8b and 1519d47, with the same circuits, gave it in
-24 min 35 s to 27 min 29 s.
+.ci/run installs what it uses and calls `make check`, which runs the eight
+sign-off configurations side by side, the channel's at normal priority and
+the others below it, and prints each log whole when all have ended. One timed
+run, on commit 7f426c5 in a fresh clone on this machine (8 cores) with an
+empty HOME and a copy of the lock beside it, took 29 min 2 s in all, of which
+`make check` took 1734 s and the channel's spec check 1520 s. It ended in
+SIGNOFF OPEN for signoff/anslim.toml, with 25 of the 29 items of its spec
+check passed and the four left (gain_drift_supply, drift_mismatch_supply,
+dcd_mismatch and stage_offset) listed in signoff/pending, both of its faults
+caught. The seven other configurations each ended in SIGNOFF PASS with every
+fault caught. The figures of section 2, the datasheet's plots and table, and
+the model cards in model/cards come from that run.
+
+Two earlier runs on the same circuits and drawings gave the same sign-off
+table. On commit ae30000 it took 37 min 22 s, with the four blocks' RC rows
+in the cells' RC configuration, which made the RC cells the output stage's
+driver and the op-amp loop's gate load. On commit 55f8eb9 it took 32 min
+12 s, before the cell bench dropped its copy of the load probe, whose
+450-point sweep doubled each run on the RC netlists and fed no row.
 
 ## 6. Tree
 
