@@ -805,17 +805,23 @@ def top_cuts(frame, x0, x1, y0, y1, step=2):
             frame.square("topvia1", snap(x), snap(y), TOP_CUT)
 
 
+def metal3_over(top, side, y, x0, x1):
+    """Metal3 over a wide metal2 strap of one half, broken around what
+    crosses it, with a row of Via2 cuts."""
+    frame = Frame(top, flip=side)
+    low, high = sorted((side * (y - WIDE_STRAP / 2), side * (y + WIDE_STRAP / 2)))
+    spans = free_spans(x0, x1, crossings(top, "m3", low, high))
+    for left, end in spans:
+        frame.rect("m3", left, y - WIDE_STRAP / 2, end, y + WIDE_STRAP / 2)
+    cut_row(frame, "via2", spans, y)
+
+
 def draw_supply(top, at):
     right = at.ring + TIE
 
     # metal3 over every tail drain strap
     for side, y, x0, x1 in at.drain_straps:
-        frame = Frame(top, flip=side)
-        low, high = sorted((side * (y - WIDE_STRAP / 2), side * (y + WIDE_STRAP / 2)))
-        spans = free_spans(x0, x1, crossings(top, "m3", low, high))
-        for left, end in spans:
-            frame.rect("m3", left, y - WIDE_STRAP / 2, end, y + WIDE_STRAP / 2)
-        cut_row(frame, "via2", spans, y)
+        metal3_over(top, side, y, x0, x1)
 
     for side in (1, -1):
         frame = Frame(top, flip=side)

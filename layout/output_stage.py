@@ -10,7 +10,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).parent))
 from limiting_cell import (BAR_FAR, CUT, HEAD, PAD, TIE, TOP_CUT, WIDE_STRAP, Device, Frame,  # noqa: E402
                            Placed, PlacedResistor, centre, crossings, cut_row, cut_rows, free_spans,
-                           resistor, snap, strap, tie, top_cuts, write_cell)
+                           metal3_over, resistor, snap, strap, tie, top_cuts, write_cell)
 
 NAME = "output_stage"
 
@@ -276,12 +276,7 @@ def draw_supply(top, at):
 
     # metal3 over the tail straps
     for side, y, x0, x1 in at.tail_straps:
-        frame = Frame(top, flip=side)
-        low, high = sorted((side * (y - WIDE_STRAP / 2), side * (y + WIDE_STRAP / 2)))
-        spans = free_spans(x0, x1, crossings(top, "m3", low, high))
-        for left, right in spans:
-            frame.rect("m3", left, y - WIDE_STRAP / 2, right, y + WIDE_STRAP / 2)
-        cut_row(frame, "via2", spans, y)
+        metal3_over(top, side, y, x0, x1)
 
     # squelch drains up to the vdd plate
     for side, x0, x1 in at.vdd_straps:
