@@ -376,7 +376,9 @@ check passed and the four left (gain_drift_supply, drift_mismatch_supply,
 dcd_mismatch and stage_offset) listed in signoff/pending, both of its faults
 caught. The seven other configurations each ended in SIGNOFF PASS with every
 fault caught. The figures of section 2, the datasheet's plots and table, and
-the model cards in model/cards come from that run.
+the model cards in model/cards come from that run. A run on commit f01953a,
+which moves one layout helper into the shared script with every GDS
+unchanged, gave the same table in 29 min 49 s (`make check` 1780 s).
 
 Two earlier runs on the same circuits and drawings gave the same sign-off
 table. On commit ae30000 it took 37 min 22 s, with the four blocks' RC rows
