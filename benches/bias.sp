@@ -29,7 +29,7 @@ Ehold_n   dn      0      vbn    0     1
 * ----------------------------------------------------------------------------
 * Gate loads of the channel
 * ----------------------------------------------------------------------------
-* 40 fF of vbp wire and the 30 pF of every tail on vbn
+* 20 fF of vbp wire and the 30 pF of every tail on vbn
 Cvbp      vbp     0      20f
 Cvbn      vbn     0      30p
 

@@ -8,7 +8,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 from limiting_cell import (PAD, TIE, WELL_MARGIN, WELL_TIE,  # noqa: E402
-                           Device, Frame, Placed, centre, snap, strap, top_cuts, tie, write_cell)
+                           Device, Frame, Placed, centre, dummy_gate, snap, strap, top_cuts, tie,
+                           write_cell)
 
 # ----------------------------------------------------------------------------
 # Units and order
@@ -18,7 +19,7 @@ from limiting_cell import (PAD, TIE, WELL_MARGIN, WELL_TIE,  # noqa: E402
 # vbp and Q the 8x copy for vbn.
 FINGER = 5.0
 MIRROR_ROW = "QPQPQRQQPQPQPQ"
-CASCODES = "QPQPQRQQPQPQPQ"
+CASCODES = MIRROR_ROW               # two-finger cascode units, same order
 SOURCE_PB = (4, 9, 17, 22)         # drain stripes of the vbn source row that belong to its diode
 
 GAP = 0.6                          # active to active between neighbouring devices
@@ -77,17 +78,8 @@ class Wiring:
 
 
 def tie_dummy(frame, device, rail):
-    """Gate and both stripes of a one-finger dummy on the rail at y = rail."""
-    middle = device.y - 0.55
-    gate = device.gates[0]
-    x = centre(gate)
-    frame.rect("poly", gate[0], device.y - 0.18, gate[1], device.y - 0.38)
-    frame.rect("poly", x - 0.15, device.y - 0.38, x + 0.15, device.y - 0.72)
-    frame.square("cont", x, middle, 0.16)
-    left, right = device.stripes
-    frame.rect("m1", left - 0.08, middle - 0.13, right + 0.08, middle + 0.13)
-    for stripe in device.stripes:
-        frame.rect("m1", stripe - 0.08, middle, stripe + 0.08, device.y)
+    """A one-finger dummy with its gate and both stripes on the rail at y = rail."""
+    dummy_gate(frame, device, 0, 0, -1)
     device.extend([0, 1], rail)
 
 

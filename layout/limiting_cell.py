@@ -299,6 +299,21 @@ class Placed:
         return range(len(self.gates))
 
 
+def dummy_gate(frame, device, finger, stripe, side):
+    """Gate contact of a dummy finger, joined to one of its own stripes."""
+    edge = device.y if side < 0 else device.top
+    near, far = edge + side * BAR_NEAR, edge + side * BAR_FAR
+    middle = (near + far) / 2
+    x0, x1 = device.gates[finger]
+    x = centre((x0, x1))
+    frame.rect("poly", x0, edge + side * 0.18, x1, near)
+    frame.rect("poly", x - 0.15, near, x + 0.15, far)
+    frame.square("cont", x, middle, CONTACT)
+    outer = device.stripes[stripe]
+    frame.rect("m1", min(outer, x) - 0.08, middle - 0.13, max(outer, x) + 0.08, middle + 0.13)
+    frame.rect("m1", outer - 0.08, min(edge, middle), outer + 0.08, max(edge, middle))
+
+
 class PlacedResistor:
     def __init__(self, frame, device, x, y):
         frame.place(device, x, y)
@@ -421,16 +436,7 @@ def draw_first_pair(top, parts, at):
 
     # dummy gates tied to their outer stripe, on the tail
     for finger, stripe, side in ((0, 0, -1), (last, last + 1, +1)):
-        edge = pair.y if side < 0 else pair.top
-        near, far = edge + side * BAR_NEAR, edge + side * BAR_FAR
-        middle = (near + far) / 2
-        x = centre(pair.gates[finger])
-        frame.rect("poly", pair.gates[finger][0], edge + side * 0.18, pair.gates[finger][1], near)
-        frame.rect("poly", x - 0.15, near, x + 0.15, far)
-        frame.square("cont", x, middle, CONTACT)
-        outer = pair.stripes[stripe]
-        frame.rect("m1", min(outer, x) - 0.08, middle - 0.13, max(outer, x) + 0.08, middle + 0.13)
-        frame.rect("m1", outer - 0.08, edge, outer + 0.08, middle)
+        dummy_gate(frame, pair, finger, stripe, side)
 
 
 # ----------------------------------------------------------------------------

@@ -9,8 +9,9 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 from limiting_cell import (  # noqa: E402
-    BAR_FAR, BAR_NEAR, CONTACT, STACK_PAD, TIE, TOP_CUT, WELL_MARGIN, WELL_TIE,
-    Device, Frame, Placed, PlacedResistor, centre, resistor, snap, strap, tie, top_cuts, write_cell)
+    BAR_FAR, STACK_PAD, TIE, TOP_CUT, WELL_MARGIN, WELL_TIE,
+    Device, Frame, Placed, PlacedResistor, centre, dummy_gate, resistor, snap, strap, tie, top_cuts,
+    write_cell)
 
 NAME = "opamp"
 
@@ -71,21 +72,6 @@ def capacitor(w, l):
 # ----------------------------------------------------------------------------
 # Small drawing aids
 # ----------------------------------------------------------------------------
-def dummy_gate(frame, device, finger, stripe, side):
-    """Gate contact of a dummy finger, joined to one of its own stripes."""
-    edge = device.y if side < 0 else device.top
-    near, far = edge + side * BAR_NEAR, edge + side * BAR_FAR
-    middle = (near + far) / 2
-    x0, x1 = device.gates[finger]
-    x = centre((x0, x1))
-    frame.rect("poly", x0, edge + side * 0.18, x1, near)
-    frame.rect("poly", x - 0.15, near, x + 0.15, far)
-    frame.square("cont", x, middle, CONTACT)
-    outer = device.stripes[stripe]
-    frame.rect("m1", min(outer, x) - 0.08, middle - 0.13, max(outer, x) + 0.08, middle + 0.13)
-    frame.rect("m1", outer - 0.08, min(edge, middle), outer + 0.08, max(edge, middle))
-
-
 def diode(frame, device, stripes, y_bar):
     """Drain stripes run over the device edge into the gate bar."""
     for index in stripes:
