@@ -378,7 +378,10 @@ caught. The seven other configurations each ended in SIGNOFF PASS with every
 fault caught. The figures of section 2, the datasheet's plots and table, and
 the model cards in model/cards come from that run. A run on commit f01953a,
 which moves one layout helper into the shared script with every GDS
-unchanged, gave the same table in 29 min 49 s (`make check` 1780 s).
+unchanged, gave the same table in 29 min 49 s (`make check` 1780 s), and
+one on commit 6b72496, which shares one dummy-gate helper among the scripts
+(the bias block's dummies redrawn, DRC and LVS clean, its figures unchanged),
+in 29 min 30 s (`make check` 1761 s).
 
 Two earlier runs on the same circuits and drawings gave the same sign-off
 table. On commit ae30000 it took 37 min 22 s, with the four blocks' RC rows
