@@ -25,7 +25,9 @@ XRb     vdd    outn   vss           rppd         w=4u    l=1.019u b=0         ; 
 * ----------------------------------------------------------------------------
 * A high squelch lifts the tail to vdd less one gate-source voltage, so the
 * whole tail current flows to vdd, the pair sits in weak inversion and both
-* outputs rest at vdd. The outputs carry no extra junction.
-XMs     vdd    squelch tail   vss    sg13_lv_nmos w=800u  l=0.13u  ng=160     ; 5 uA/um when steering, gain 42 dB or more below normal
+* outputs rest near vdd. Data still arriving is attenuated, not blocked: cell
+* 2's limited swing turns the pair on at each high half-swing. The outputs
+* carry no extra junction.
+XMs     vdd    squelch tail   vss    sg13_lv_nmos w=800u  l=0.13u  ng=160     ; 5 uA/um when steering, small-signal gain 42 dB or more below normal at low frequency
 
 .ends output_stage

@@ -67,13 +67,15 @@ The pins of the analog macro (anslim) are listed in the following table.
      - Limited differential data into 150 fF per side
    * - iref
      - input
-     - 20 uA reference current, sunk by the macro from its own supply
+     - 20 uA reference current, sunk by the macro from its own supply, from
+       an accurate reference (section 3)
    * - en_bias, en_sensor, en_opamp
      - input
      - Block enables from the sequencer, active high
    * - squelch
      - input
-     - Holds the output at zero differential while high
+     - Steers the output stage's tail to vdd while high, so both outputs rest
+       near vdd. Data at the input is attenuated, not blocked.
    * - vdd, vss
      - supply
      - 1.2 V analog supply and ground
@@ -126,7 +128,7 @@ corners of sign-off combine them as section 4 lists.
      - 0 C
      - 27 C
      - 125 C
-   * - Reference current iref
+   * - Reference current iref, from an accurate reference
      -
      - 20 uA
      -
@@ -146,6 +148,10 @@ corners of sign-off combine them as section 4 lists.
      -
      - 100 MHz
      -
+
+Every characteristic is given at iref of exactly 20 uA. The control law's
+pedestal, the load replica and the sensor all copy iref, so the law scales
+with it, and an error in iref moves the gain drift from 0 C to 125 C.
 
 4. Electrical characteristics
 =============================
@@ -245,7 +251,7 @@ that asserts en_bias.
 
 When enable falls, squelch is asserted on the first clock edge after the
 synchroniser, and every enable drops on the next edge, so the output is
-quiet before the blocks lose their bias. An enable that falls during the
+squelched before the blocks lose their bias. An enable that falls during the
 sequence restarts it from cycle 0 on its next rise. A pulse that no clock
 edge samples is ignored. The wake-up of the whole channel with the sequencer
 in the loop, from the rising edge of enable at the typical corner, is shown
@@ -454,7 +460,9 @@ lists.
 
 The model has ports inp, inn, outp, outn, vctrl, squelch, vdd and vss, takes
 its temperature from the simulator, and needs the 150 fF load on its outputs
-as the macro does.
+as the macro does. The model's squelch is ideal: while high, it switches the
+pair's transconductance off entirely, and only the gate-drain charge cgd
+feeds data forward.
 
 Long PRBS15 eyes on the model (``make model-prbs``) are listed in the
 following table, with 50 mVpp through 50 ohm and vctrl at the control law of

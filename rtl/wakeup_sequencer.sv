@@ -82,8 +82,8 @@ module wakeup_sequencer (
           end
         end
 
-        // Squelch went up on the edge before, so the output is quiet when
-        // the blocks lose their bias. An unused state ends the same way.
+        // Squelch went up on the edge before, so the output is squelched
+        // when the blocks lose their bias. An unused state ends the same way.
         default: begin
           state     <= OFF;
           count     <= 4'd0;

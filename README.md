@@ -62,9 +62,9 @@ The ports of the analog top cell are listed in the following table.
 |---|---|---|
 | inp, inn | input | data, DC-coupled, common mode vdd - 0.2 V |
 | outp, outn | output | limited data into 150 fF per side |
-| iref | input | 20 uA reference current sunk by the macro |
+| iref | input | 20 uA reference current sunk by the macro, from an accurate reference. Every figure is given at exactly 20 uA. The control law scales with iref, so an error in iref moves the gain drift |
 | en_bias, en_sensor, en_opamp | input | block enables from the sequencer, active high |
-| squelch | input | holds the output at zero differential while asserted |
+| squelch | input | steers the output stage's tail to vdd while high, so both outputs rest near vdd. Data at the input is attenuated, not blocked |
 | vdd, vss | supply | 1.2 V analog supply and ground |
 
 ## 2. Results
